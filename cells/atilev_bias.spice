@@ -51,11 +51,14 @@ XMPC0 PB PC p0 VDD sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.5 ad=1.508 as=1.508 pd=
 XNPC1 PC IS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDPC PC PC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---- decoupling: the switched cascodes of the charging sources and the delay cells kick PC and NC ----
+* ---- decoupling: the switched cascodes of the charging sources and the delay cells kick PC, NC, NB ----
 * MOS capacitors, ~2 pF each (8.5 fF/um^2 of thin oxide); they also slow the lines against supply ripple
 * PC's capacitor is lvt so that it stays inverted at Vsg ~0.8 V (a regular PMOS would sit in depletion)
 XCPC VDD PC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2
 XCNC VSS NC VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2
+* NB: every delay cell's starved source hangs on it and each start couples a little charge in
+* through its gate-drain overlap; ~2 pF keeps a whole conversion's kicks to a few mV
+XCNB VSS NB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2
 
 * ---- power-down switches (EN low) ----
 XSIS IS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

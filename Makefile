@@ -1,0 +1,57 @@
+# Atilev: what the project builds from source (the sign-off itself is `signoff run`).
+#   make          everything below
+#   make cosim    build/rtl/atilev_cosim.so, the logic for ngspice's d_cosim (Verilator, vlnggen)
+#   make logic    the logic's Icarus tests (print reset_unknowns = N, rule_failures = N)
+#   make ramp     the main job: the whole ADC on the typical ramp; prints its codes and figures and
+#                 writes build/ramp/ramp_codes.png (code against input)
+#   make test     what CI runs: builds, the own tests, `signoff run` on each configuration in
+#                 signoff/, and the pending list
+#   make clean    removes what these targets built
+# No -march=native anywhere: gcc 12.2 miscompiles under it on some hosts.
+
+NGSPICE ?= ngspice
+BUILD   := build
+RTL_OUT := $(BUILD)/rtl
+RTL_SRC := rtl/atilev_cosim.v rtl/atilev_logic.sv
+
+.PHONY: all cosim logic ramp test pytest signoff clean
+
+all: cosim logic
+
+cosim: $(RTL_OUT)/atilev_cosim.so
+
+# vlnggen works in the current folder (its Verilator objects in atilev_cosim_obj_dir/) and names
+# the library after the first .v source; -sv makes Verilator read SystemVerilog.
+$(RTL_OUT)/atilev_cosim.so: $(RTL_SRC)
+	mkdir -p $(RTL_OUT)
+	rm -rf $(RTL_OUT)/atilev_cosim_obj_dir $@
+	cd $(RTL_OUT) && $(NGSPICE) vlnggen -- -sv --top-module atilev_cosim \
+		$(abspath rtl/atilev_cosim.v) $(abspath rtl/atilev_logic.sv)
+	test -f $@
+
+logic:
+	tests/logic/run.sh
+
+RAMP_DIR := $(BUILD)/signoff/atilev.sim.ramp/spec/ramp/tt_1v80_27C
+
+ramp: cosim
+	signoff sim signoff/atilev.toml ramp --corner tt_1v80_27C
+	mkdir -p $(BUILD)/ramp
+	cp $(RAMP_DIR)/codes.csv $(BUILD)/ramp/ramp_codes.csv
+	column -s, -t $(BUILD)/ramp/ramp_codes.csv
+	python3 tools/plot_ramp.py $(BUILD)/ramp/ramp_codes.csv $(BUILD)/ramp/ramp_codes.png \
+		"Atilev ramp, schematic, tt 1.8 V 27 C"
+
+pytest:
+	python3 -m pytest -q tests
+
+# every configuration in signoff/ but the included part files and the locked limits
+CONFIGS := $(filter-out %.limits.toml,$(shell grep -l '^include' signoff/*.toml))
+
+signoff: all
+	tools/signoff_all.sh $(CONFIGS)
+
+test: all pytest signoff
+
+clean:
+	rm -rf $(RTL_OUT) $(BUILD)/tests/logic

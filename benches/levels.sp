@@ -1,0 +1,108 @@
+* atilev_core levels: balance levels at codes 0, 32 and 63 against their bin centres
+* Seven 1 us conversions: CLK (1 kOhm, 1 ns edges) rises at 0.5 us + n us and drives atilev_phase, whose
+* PH_S, PH_SB, PH_R, CHG, CHGB drive the core (Atilev architecture, section 3). VIN (through 10 kOhm)
+* and the code change while the previous ramp runs.
+*   n=0  code 32, VIN 0.6047 V   warm-up, not measured
+*   n=1  code 0,  VIN V(0)  = 0.3046875 V  -> level_err_c0_lsb
+*   n=2  code 32, VIN V(32) = 0.6046875 V  -> level_err_c32_lsb
+*   n=3  code 63, VIN V(63) = 0.8953125 V  -> level_err_c63_lsb
+*   n=4  VIN 0.3 V, n=5 VIN 0.6 V, n=6 VIN 0.9 V  -> T_V(VIN), lsb_t_ns = (T_V(0.3) - T_V(0.9))/64
+* T = time from CHG's rise to the comparator output's rise (both at VDD/2).
+* Sign: level_err = (T_V - T_D)/LSB_t with VIN at the bin centre: positive when the DTC level (the
+* balance point) sits above the bin centre, in LSB of input.
+* Also: comp_delay_ns (VTC ramp node crossing V(VREF) to CMP_V at VDD/2, n=2), the core's VDD current
+* while charging (n=2, 20..250 ns after CLK rise) and idle (CLK low), the VTC's VREF current, and the
+* comparator's own current (one comparator alone on the same lines, always on).
+VDD vdd 0 {vdd}
+* the bias cell and the spare comparator on their own (equal) supplies, so the core's current is apart
+VDDB vddb 0 {vdd}
+VDDC vddc 0 {vdd}
+IIS vddb is 1u
+RIS vddb is 50meg
+VEN en 0 {vdd}
+XB vddb 0 is en nb nc pb pc atilev_bias
+* VREF 1.1 V through 100 Ohm
+VREF vrefs 0 {1.1 + 0}
+RREF vrefs vref 100
+* VIN through 10 kOhm
+VIN vins 0 PWL(0 0.6046875 0.52u 0.6046875 0.521u 0.3046875 1.52u 0.3046875 1.521u 0.6046875
++ 2.52u 0.6046875 2.521u 0.8953125 3.52u 0.8953125 3.521u 0.3 4.52u 0.3 4.521u 0.6 5.52u 0.6 5.521u 0.9)
+RIN vins vin 10k
+* phases: CLK through 1 kOhm into atilev_phase (on a supply of its own), enabled throughout
+.param tclk=0.5u
+VCLK clks 0 PULSE(0 {vdd} {tclk} 1n 1n 499n 1u)
+RCLK clks clk 1k
+VDDP vddp 0 {vdd}
+XPH vddp 0 clk en ph_s ph_sb ph_r chg chgb atilev_phase
+* code bits through kit buffers; the code for conversion n is set 0.7 us after conversion n-1's CLK rise
+* codes: n=0 32, n=1 0, n=2 32, n=3 63, n>=4 32
+VDB5 db5s 0 PWL(0 {vdd} 1.2u {vdd} 1.201u 0 2.2u 0 2.201u {vdd})
+VDB4 db4s 0 PWL(0 0 3.2u 0 3.201u {vdd} 4.2u {vdd} 4.201u 0)
+VDB3 db3s 0 PWL(0 0 3.2u 0 3.201u {vdd} 4.2u {vdd} 4.201u 0)
+VDB2 db2s 0 PWL(0 0 3.2u 0 3.201u {vdd} 4.2u {vdd} 4.201u 0)
+VDB1 db1s 0 PWL(0 0 3.2u 0 3.201u {vdd} 4.2u {vdd} 4.201u 0)
+VDB0 db0s 0 PWL(0 0 3.2u 0 3.201u {vdd} 4.2u {vdd} 4.201u 0)
+XBF5 db5s 0 0 vdd vdd db5 sky130_fd_sc_hd__buf_2
+XBF4 db4s 0 0 vdd vdd db4 sky130_fd_sc_hd__buf_2
+XBF3 db3s 0 0 vdd vdd db3 sky130_fd_sc_hd__buf_2
+XBF2 db2s 0 0 vdd vdd db2 sky130_fd_sc_hd__buf_2
+XBF1 db1s 0 0 vdd vdd db1 sky130_fd_sc_hd__buf_2
+XBF0 db0s 0 0 vdd vdd db0 sky130_fd_sc_hd__buf_2
+XC vdd 0 vin vref ph_s ph_sb ph_r chg chgb nb nc pb pc db5 db4 db3 db2 db1 db0 cmpv cmpd en atilev_core
+* loads: the time subtractor's input, a kit buffer plus 10 fF
+XLV cmpv 0 0 vdd vdd lv sky130_fd_sc_hd__buf_1
+CLV lv 0 10f
+XLD cmpd 0 0 vdd vdd ld sky130_fd_sc_hd__buf_1
+CLD ld 0 10f
+* a spare comparator, input held low, for its own supply current
+XCS vddc 0 0 vref en nb nc cs atilev_comp
+.control
+set num_threads=1
+save v(vdd) v(chg) v(cmpv) v(cmpd) v(xc.ramp_v) v(vref) i(VDD) i(VDDC) i(VREF)
+tran 0.2n 6.75u
+let vh = 0.5*v(vdd)[0]
+* T_V, T_D of conversions 1..6 (first rise of CHG and of each output after that conversion's CLK rise)
+meas tran a1 TRIG v(chg) VAL=$&vh RISE=1 TD=1.5u TARG v(cmpv) VAL=$&vh RISE=1 TD=1.5u
+meas tran b1 TRIG v(chg) VAL=$&vh RISE=1 TD=1.5u TARG v(cmpd) VAL=$&vh RISE=1 TD=1.5u
+meas tran a2 TRIG v(chg) VAL=$&vh RISE=1 TD=2.5u TARG v(cmpv) VAL=$&vh RISE=1 TD=2.5u
+meas tran b2 TRIG v(chg) VAL=$&vh RISE=1 TD=2.5u TARG v(cmpd) VAL=$&vh RISE=1 TD=2.5u
+meas tran a3 TRIG v(chg) VAL=$&vh RISE=1 TD=3.5u TARG v(cmpv) VAL=$&vh RISE=1 TD=3.5u
+meas tran b3 TRIG v(chg) VAL=$&vh RISE=1 TD=3.5u TARG v(cmpd) VAL=$&vh RISE=1 TD=3.5u
+meas tran a4 TRIG v(chg) VAL=$&vh RISE=1 TD=4.5u TARG v(cmpv) VAL=$&vh RISE=1 TD=4.5u
+meas tran a5 TRIG v(chg) VAL=$&vh RISE=1 TD=5.5u TARG v(cmpv) VAL=$&vh RISE=1 TD=5.5u
+meas tran a6 TRIG v(chg) VAL=$&vh RISE=1 TD=6.5u TARG v(cmpv) VAL=$&vh RISE=1 TD=6.5u
+* comparator delay in conversion 2: ramp node through V(VREF) to CMP_V
+let rmv = v(xc.ramp_v) - v(vref)
+meas tran c2 TRIG rmv VAL=0 RISE=1 TD=2.5u TARG v(cmpv) VAL=$&vh RISE=1 TD=2.5u
+* currents (conversion 2: CLK rise at 2.5 us)
+meas tran q1 AVG i(VDD) FROM=2.52u TO=2.75u
+meas tran q2 AVG i(VDD) FROM=3.1u TO=3.45u
+meas tran q3 AVG i(VDDC) FROM=3.1u TO=3.45u
+meas tran q4 AVG i(VREF) FROM=2.5u TO=3.5u
+let lsbt = (a4 - a6)/64
+let e0 = (a1 - b1)/lsbt
+let e32 = (a2 - b2)/lsbt
+let e63 = (a3 - b3)/lsbt
+let lsbtn = lsbt*1e9
+let tv03 = a4*1e9
+let tv06 = a5*1e9
+let tv09 = a6*1e9
+let tdl = c2*1e9
+let ichg = -q1*1e6
+let iidle = -q2*1e6
+let icmp = -q3*1e6
+let iref = -q4*1e6
+echo "level_err_c0_lsb = $&e0"
+echo "level_err_c32_lsb = $&e32"
+echo "level_err_c63_lsb = $&e63"
+echo "lsb_t_ns = $&lsbtn"
+echo "tv_ns = $&tv06"
+echo "tv_0v3_ns = $&tv03"
+echo "tv_0v9_ns = $&tv09"
+echo "comp_delay_ns = $&tdl"
+echo "core_idd_charge_ua = $&ichg"
+echo "core_idd_idle_ua = $&iidle"
+echo "comp_idd_ua = $&icmp"
+echo "core_iref_ua = $&iref"
+.endc
+.end

@@ -1,0 +1,89 @@
+Atilev design review
+====================
+
+The plan (Atilev architecture) was reviewed before any design work, by reading and hand
+calculation against the specification and the locked limits (Atilev design review). A second
+reading of the plan and the specification added DR-9 and DR-10; nothing was simulated for either
+finding when it was made. This table keeps each failing case, its severity, the fix, and the row,
+bench or run that covers it in this project now, or "not covered yet" with the reason.
+
+Views: "schematic" is the hand-written transistor netlist with estimated wire loads; no block is
+drawn yet, so nothing here comes from an extracted layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - The DTC's start levels lose the charge of its top-plate parasitics (comparator input pair,
+       source drain), which the VTC's top-plate sampling keeps: levels 0.65 to 1.71 LSB low at
+       codes 0 to 63, worse at the MIM corners.
+     - blocks offset, ramp_error
+     - Both ramp nodes are reset to VSS and joined to their top plates at the charge phase, so
+       that charge cancels at balance; C_T = 117.33 Cu counts the sampled-side parasitic C_s;
+       the DTC's switches replicate the VTC's; C_o and C_r sized on the core bench with the
+       comparator attached.
+     - own bench ``levels`` (codes 0, 32, 63 at three corners); rows offset, ramp_error
+   * - DR-2
+     - A one-LSB gate sits where the step bench lands (residue 0.83 LSB): with 0.15 LSB of level
+       error it fires and strobes; a 1.25 LSB gate with level error lets the ramp error reach 2.
+     - blocks step_idle, ramp_error
+     - The gate is a delay cell of its own at 1.25 LSB_t; the Vernier's step is 1 LSB_t; the
+       window 1 + |e| <= g < 1.5 - |e| is held at every corner; the decoder moves max(1, count).
+     - own bench ``gate`` (three corners); rows step_idle, ramp_error
+   * - DR-3
+     - A ramp started from reset (code 32) never shows codes 0 and 1; code 63 needs the last
+       sample.
+     - blocks ramp_missing
+     - The ramp bench holds 0.3 V for 8 clocks after reset and 0.9 V for 5 clocks after the ramp,
+       and counts codes over the whole record.
+     - row ramp_missing (benches/ramp.sp)
+   * - DR-4
+     - Source Vov for matching (0.4 V) and for headroom (0.25 V) contradict: the stack leaves
+       saturation below VREF at ss, 1.71 V, or the offset budget breaks.
+     - costs offset margin or headroom
+     - Sources W*L >= 200 um^2 at Vov ~0.3 V; cascode ~0.15 V switched at its gate; no series
+       switch.
+     - own bench ``bias`` (the charging copy's compliance at three corners); row offset
+   * - DR-5
+     - No phase turned the comparator tails off: the power plan was low by ~5 uW and power_dc
+       comes to ~0.85.
+     - costs power margin; stretch out of reach
+     - Comparator budget stated with the tails' mode (see the comparator's header); power_dc
+       printed unmet with its figure.
+     - rows power, power_dc (benches/power.sp)
+   * - DR-6
+     - A fixed wiring-coupling allowance a bit does not scale with the MIM corner: -0.50 LSB of
+       DNL at ff, up to 0.74 LSB with mixed signs.
+     - blocks dnl at ff
+     - Every bank unit has the same bottom-plate connection, so the bank scales by count.
+     - row dnl (own bench ``dnl`` on the schematic; the extracted core is not drawn yet)
+   * - DR-7
+     - The SNDR budget had no margin, and the 1.25 LSB dead-band alone gives 33.8 dB.
+     - costs margin; stretch out of reach
+     - Other errors <= 0.25 LSB rms; sndr_stretch printed unmet.
+     - not covered yet: the model is not built (pending)
+   * - DR-8
+     - The whole-ADC ramp at transistor level is ~15-25 minutes of one core.
+     - CI time
+     - CI budget rewritten; the ramp's run time recorded.
+     - doc/run_times.rst
+   * - DR-9
+     - No row measured the gate threshold against the input: every held residue of the step bench
+       is 0.83 LSB, so a gate at 0.90 LSB (ff) or at 2 LSB (ss) passes step, ripple and levels
+       while an input 0.95 LSB from its code's level would start the Vernier.
+     - hides a step_idle or ramp_error failure
+     - An own row at all three corners: the input where GATE switches, for both signs, at codes
+       near 0, 32 and 63, between 1.0 and 1.5 LSB from the ideal V(code).
+     - not covered yet (see signoff/pending)
+   * - DR-10
+     - A C_s of 1% of C_T, allowed by the plan, does not follow the MIM corner: at cap low the
+       code-63 level moves 0.22 LSB, at cap high 0.17 LSB, past the 0.15 LSB level budget.
+     - blocks the level budget at the capacitor corners
+     - C_s <= 0.5% of C_T, with its estimate in the schematic before the array is drawn.
+     - own bench ``levels`` at ss and ff (schematic, estimated top-plate wire)

@@ -1,0 +1,271 @@
+"""Short tests of tools/atilev_measure.py on waves with known answers.
+
+The waves are made here: CLK at 1 MHz with 2 ns edges, the code of conversion k landing 20 ns
+after CLK's k-th falling edge, in the wrdata layout that the benches write.
+"""
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "tools"))
+import atilev_measure as m  # noqa: E402
+
+VDD = 1.8
+STEP = 5e-9
+
+
+def square(t, t_on, t_off, edge=2e-9):
+    """1 between t_on and t_off with linear edges, else 0."""
+    up = np.clip((t - t_on) / edge, 0, 1)
+    down = np.clip((t - t_off) / edge, 0, 1)
+    return up - down
+
+
+def make_cols(vin, codes, strobes=None, rst_cycles=0, before0=32):
+    """vin(t) in volts; codes[k] is what conversion k produces (k = 0 is the first cycle).
+    The cycles under reset produce 32 whatever codes says."""
+    n = len(codes)
+    t = np.arange(0, (n + 1) * 1e-6, STEP)
+    clk = np.zeros_like(t)
+    for k in range(n + 1):
+        clk += square(t, k * 1e-6, k * 1e-6 + 0.5e-6)
+    rst = square(t, -1, rst_cycles * 1e-6 + 0.25e-6) if rst_cycles else np.zeros_like(t)
+    strobes = strobes or [0] * n
+    held = np.full_like(t, float(before0))
+    stb = np.zeros_like(t)
+    for k in range(n):
+        land = k * 1e-6 + 0.52e-6
+        value = 32 if k < rst_cycles else codes[k]
+        held[t >= land] = value
+        stb[t >= land] = 0 if k < rst_cycles else strobes[k]
+    cols = {"time": t, "clk": clk * VDD, "rst": rst * VDD, "vsrc": np.array([vin(x) for x in t]),
+            "strobe": stb * VDD}
+    for i, b in enumerate(m.CODE_BITS):
+        cols[b] = ((held.astype(int) >> (5 - i)) & 1) * VDD
+    return cols
+
+
+def write_waves(path, cols):
+    names = list(cols)
+    with open(path, "w") as f:
+        f.write(" ".join(n if n == "time" else f"v({n})" for n in names) + "\n")
+        for row in zip(*(cols[n] for n in names)):
+            f.write(" ".join(f"{x:.9e}" for x in row) + "\n")
+
+
+def run_cli(*args, vdd=VDD):
+    env = dict(os.environ, SIGNOFF_VDD=str(vdd))
+    p = subprocess.run([sys.executable, os.path.join(HERE, "..", "tools", "atilev_measure.py"), *args],
+                       capture_output=True, text=True, env=env)
+    figs = {}
+    for line in p.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figs[name] = float(value)
+    return p.returncode, figs, p.stderr
+
+
+# ---- definitions ----
+
+def test_ideal_code_and_level():
+    assert m.ideal_code(0.3) == 0
+    assert m.ideal_code(0.3 + m.LSB * 1.001) == 1
+    assert m.ideal_code(0.3 + m.LSB * 0.999) == 0
+    assert m.ideal_code(0.6) == 32
+    assert m.ideal_code(0.2) == 0 and m.ideal_code(1.0) == 63
+    assert m.level(32) == pytest.approx(0.3 + 32.5 * 0.009375)
+
+
+# ---- conversions: which edge, which code ----
+
+def test_code_is_read_from_the_conversion_that_sampled_it():
+    # every conversion produces a different code: a reading one edge early or late shows
+    codes = [10, 20, 30, 40, 50]
+    cols = make_cols(lambda t: 0.5, codes)
+    convs = m.conversions(cols, VDD / 2)
+    assert [c["code"] for c in convs] == codes
+    assert [c["before"] for c in convs] == [32, 10, 20, 30, 40]
+    assert [c["t"] * 1e6 for c in convs] == pytest.approx([0, 1, 2, 3, 4], abs=0.005)
+
+
+def test_input_taken_at_the_rising_edge_not_the_falling_one():
+    # the input jumps between a rising and the following falling edge
+    cols = make_cols(lambda t: 0.4 if t < 2.3e-6 else 0.8, [0] * 5)
+    vins = [c["vin"] for c in m.conversions(cols, VDD / 2)]
+    assert vins == pytest.approx([0.4, 0.4, 0.4, 0.8, 0.8])
+
+
+def test_reset_cycles_are_not_judged():
+    cols = make_cols(lambda t: 0.5, [1, 2, 3, 4, 5, 6], rst_cycles=2)
+    convs = m.conversions(cols, VDD / 2)
+    assert [c["code"] for c in convs] == [3, 4, 5, 6]
+
+
+# ---- ramp ----
+
+def ramp_cols(offsets=None, skip=()):
+    """A 0.3..0.9 V ramp over 140 conversions read by an ideal quantiser, plus offsets[k]
+    (every code then comes at least twice, so one offset conversion loses no code)."""
+    n = 140
+    vin = lambda t: 0.3 + 0.6 * min(1.0, t / (n - 2) / 1e-6)
+    codes = []
+    for k in range(n):
+        c = m.ideal_code(vin(k * 1e-6 + 1e-9)) + (offsets or {}).get(k, 0)
+        codes.append(c - 1 if c in skip else c)
+    return make_cols(vin, codes)
+
+
+def test_ramp_ideal_has_no_error_and_no_missing_code():
+    f = m.ramp_figures(m.conversions(ramp_cols(), VDD / 2))
+    assert f["max_error_lsb"] == 0 and f["missing_codes"] == 0
+
+
+def test_ramp_error_is_the_worst_in_either_order():
+    a = m.ramp_figures(m.conversions(ramp_cols({10: 2, 40: -1}), VDD / 2))
+    b = m.ramp_figures(m.conversions(ramp_cols({10: -1, 40: 2}), VDD / 2))
+    c = m.ramp_figures(m.conversions(ramp_cols({10: -3}), VDD / 2))
+    assert a["max_error_lsb"] == 2 and b["max_error_lsb"] == 2 and c["max_error_lsb"] == 3
+
+
+def test_ramp_error_counts_only_once_tracked():
+    # conversions 0..2 are far off (still converging), then within 1 LSB
+    f = m.ramp_figures(m.conversions(ramp_cols({0: 20, 1: 9, 2: 4}), VDD / 2))
+    assert f["max_error_lsb"] == 0
+    assert f["tracked_from_us"] == pytest.approx(3, abs=0.005)
+
+
+def test_ramp_missing_codes_counted():
+    f = m.ramp_figures(m.conversions(ramp_cols(skip={17, 40}), VDD / 2))
+    assert f["missing_codes"] == 2
+
+
+# ---- step ----
+
+def step_cols(codes):
+    # 0.4 V, up to 0.8 V at 5.3 us, down to 0.4 V at 15.3 us, 25 conversions
+    vin = lambda t: 0.8 if 5.3e-6 <= t < 15.3e-6 else 0.4
+    return make_cols(vin, codes)
+
+
+UP, DOWN = m.ideal_code(0.8), m.ideal_code(0.4)
+
+
+def test_step_settling_counts_clocks_from_the_step():
+    codes = [DOWN] * 6 + [DOWN + 7, DOWN + 14, DOWN + 21, DOWN + 28, DOWN + 35, UP, UP - 1, UP, UP, UP] \
+        + [UP - 7, UP - 14, UP - 21, DOWN + 1, DOWN, DOWN, DOWN, DOWN, DOWN, DOWN]
+    convs = m.conversions(step_cols(codes), VDD / 2)
+    t_up, t_down, t_end = m.step_times(step_cols(codes))
+    assert t_up == pytest.approx(5.3e-6, abs=STEP) and t_down == pytest.approx(15.3e-6, abs=STEP)
+    # first sampling edge after the up step is conversion 6: clock 1; within 1 LSB from conversion 11
+    assert m.settle_clocks(convs, t_up, t_down) == 6
+    # down: conversion 16 is clock 1; within 1 LSB from conversion 19
+    assert m.settle_clocks(convs, t_down, t_end) == 4
+
+
+def test_step_that_leaves_the_band_again_counts_to_the_last_miss():
+    codes = [DOWN] * 6 + [UP] * 3 + [UP - 5] + [UP] * 15
+    convs = m.conversions(step_cols(codes), VDD / 2)
+    assert m.settle_clocks(convs, 5.3e-6, 15.3e-6) == 5
+
+
+def test_step_never_settled_is_an_error():
+    codes = [DOWN] * 6 + [UP - 3] * 19
+    convs = m.conversions(step_cols(codes), VDD / 2)
+    with pytest.raises(m.MeasureError):
+        m.settle_clocks(convs, 5.3e-6, 15.3e-6)
+
+
+def test_idle_strobes_count_both_signs_inside_one_lsb_only():
+    c = 30
+    v = m.level(c)
+    vins = [v + 0.9 * m.LSB, v - 0.9 * m.LSB, v + 1.1 * m.LSB, v - 1.1 * m.LSB]
+    vin = lambda t: vins[min(3, int(t / 1e-6))]
+    cols = make_cols(vin, [c, c, c, c, c], strobes=[1, 1, 1, 1, 0], before0=c)
+    convs = m.conversions(cols, VDD / 2)
+    assert m.idle_strobes(convs[:1]) == 1 and m.idle_strobes(convs[1:2]) == 1
+    assert m.idle_strobes(convs[2:4]) == 0
+    assert m.idle_strobes(convs) == 2
+
+
+# ---- ripple ----
+
+def test_window_error_in_both_orders_and_window_start():
+    code = m.ideal_code(0.6)
+    a = make_cols(lambda t: 0.6, [code + 5, code, code + 2, code, code - 1, code])
+    b = make_cols(lambda t: 0.6, [code + 5, code, code - 1, code, code + 2, code])
+    for cols in (a, b):
+        convs = m.conversions(cols, VDD / 2)
+        assert m.window_max_error(convs, 1.5e-6) == 2
+        assert m.window_max_error(convs, 0) == 5
+
+
+# ---- the command and bad input ----
+
+def test_cli_ramp_known_answer(tmp_path):
+    p = tmp_path / "waves.txt"
+    write_waves(p, ramp_cols({30: 2}))
+    rc, figs, err = run_cli("ramp", str(p))
+    assert rc == 0, err
+    assert figs["max_error_lsb"] == 2 and figs["missing_codes"] == 0
+    assert (tmp_path / "codes.csv").read_text().count("\n") == 141
+
+
+def test_cli_threshold_follows_vdd(tmp_path):
+    # at a supply of 4 V the 1.8 V-high bits read as 0 (threshold 2 V): a wrong threshold shows
+    p = tmp_path / "waves.txt"
+    write_waves(p, ramp_cols())
+    rc, figs, err = run_cli("ramp", str(p), vdd=4.0)
+    assert rc == 1
+
+
+def test_cli_missing_file_fails(tmp_path):
+    rc, figs, err = run_cli("ramp", str(tmp_path / "none.txt"))
+    assert rc == 1 and not figs and "no waves file" in err
+
+
+def test_cli_garbled_line_fails(tmp_path):
+    p = tmp_path / "waves.txt"
+    write_waves(p, ramp_cols())
+    lines = p.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    p.write_text("\n".join(lines) + "\n")
+    rc, figs, err = run_cli("ramp", str(p))
+    assert rc == 1 and not figs
+
+
+def test_cli_short_row_fails(tmp_path):
+    p = tmp_path / "waves.txt"
+    write_waves(p, ramp_cols())
+    with open(p, "a") as f:
+        f.write("1e-3 0.5\n")
+    rc, figs, err = run_cli("ramp", str(p))
+    assert rc == 1 and not figs
+
+
+def test_cli_missing_vector_fails(tmp_path):
+    cols = ramp_cols()
+    del cols["strobe"]
+    p = tmp_path / "waves.txt"
+    write_waves(p, cols)
+    rc, figs, err = run_cli("ramp", str(p))
+    assert rc == 1 and "strobe" in err
+
+
+def test_cli_ripple_needs_a_window(tmp_path):
+    p = tmp_path / "waves.txt"
+    write_waves(p, ramp_cols())
+    assert run_cli("ripple", str(p))[0] == 1
+    rc, figs, err = run_cli("ripple", "20", str(p))
+    assert rc == 0 and figs["max_error_lsb"] == 0
+
+
+def test_cli_without_vdd_fails(tmp_path):
+    p = tmp_path / "waves.txt"
+    write_waves(p, ramp_cols())
+    env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_VDD"}
+    r = subprocess.run([sys.executable, os.path.join(HERE, "..", "tools", "atilev_measure.py"), "ramp", str(p)],
+                       capture_output=True, text=True, env=env)
+    assert r.returncode == 1 and "SIGNOFF_VDD" in r.stderr

@@ -1,0 +1,231 @@
+#!/usr/bin/env python3
+"""Atilev's figures from a whole-ADC transient (Atilev specification, section 2).
+
+A bench writes its waves with ngspice's wrdata (one time column, a header of vector names) and
+runs this file as its post script:
+
+    python3 tools/atilev_measure.py ramp [WAVES]
+    python3 tools/atilev_measure.py step [WAVES]      (steps found where the input crosses 0.6 V)
+    python3 tools/atilev_measure.py ripple US [WAVES] (judged over the record's last US microseconds)
+
+WAVES defaults to $SIGNOFF_DIR/waves.txt; the logic threshold is $SIGNOFF_VDD / 2. The figures
+are printed as `name = number`. Anything missing, garbled or never found is an error (exit 1),
+never a zero.
+
+Definitions (specification, section 2):
+  LSB = 0.6 V / 64; ideal code of v = floor((v - 0.3 V) / LSB), held to 0..63;
+  V(code) = 0.3 V + (code + 0.5) LSB, the centre of its bin.
+  Conversion k samples the input at CLK's k-th rising edge; the logic takes its result at the next
+  falling edge, so its code is read at the following rising edge, before the next result lands.
+  A conversion whose falling edge sees RST high is a reset cycle and is not judged.
+"""
+import math
+import os
+import sys
+
+import numpy as np
+
+LSB = 0.6 / 64
+VLOW = 0.3
+CODE_BITS = ["code5", "code4", "code3", "code2", "code1", "code0"]
+
+
+class MeasureError(Exception):
+    """The waves do not allow the figure: missing data, a garbled file, or no event found."""
+
+
+def ideal_code(v):
+    return int(min(63, max(0, math.floor((v - VLOW) / LSB))))
+
+
+def level(code):
+    return VLOW + (code + 0.5) * LSB
+
+
+def read_waves(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no waves file at {path}")
+    with open(path) as f:
+        header = f.readline().split()
+        rows = []
+        for n, line in enumerate(f, start=2):
+            parts = line.split()
+            if not parts:
+                continue
+            if len(parts) != len(header):
+                raise MeasureError(f"{path}:{n}: {len(parts)} fields, header has {len(header)}")
+            try:
+                rows.append([float(x) for x in parts])
+            except ValueError:
+                raise MeasureError(f"{path}:{n}: not a number: {line.strip()}")
+    if not header or len(rows) < 2:
+        raise MeasureError(f"{path}: no data")
+    data = np.array(rows)
+    names = [h.lower() for h in header]
+    names = [h[2:-1] if h.startswith("v(") and h.endswith(")") else h for h in names]
+    cols = {name: data[:, i] for i, name in enumerate(names)}
+    t = cols.get("time")
+    if t is None:
+        raise MeasureError(f"{path}: no time column")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError(f"{path}: time is not increasing")
+    return cols
+
+
+def need(cols, *names):
+    missing = [n for n in names if n not in cols]
+    if missing:
+        raise MeasureError("missing vectors: " + ", ".join(missing))
+
+
+def crossings(t, v, thr, rising=True):
+    """Times where v crosses thr upward (rising) or downward, linearly interpolated."""
+    above = v > thr
+    idx = np.nonzero(above[1:] != above[:-1])[0]
+    out = []
+    for i in idx:
+        if above[i + 1] != rising:
+            continue
+        t0, t1, v0, v1 = t[i], t[i + 1], v[i], v[i + 1]
+        out.append(t0 + (thr - v0) * (t1 - t0) / (v1 - v0))
+    return np.array(out)
+
+
+def at(t, v, when):
+    return np.interp(when, t, v)
+
+
+def conversions(cols, thr):
+    """One record per judged conversion: sampling time, input, code, strobe and the code before it."""
+    need(cols, "time", "clk", "vsrc", "rst", "strobe", *CODE_BITS)
+    t = cols["time"]
+    rises = crossings(t, cols["clk"], thr, rising=True)
+    falls = crossings(t, cols["clk"], thr, rising=False)
+    if len(rises) < 3 or len(falls) < 2:
+        raise MeasureError("fewer than three clock cycles in the record")
+    out = []
+    for k in range(len(rises) - 1):
+        tr, tnext = rises[k], rises[k + 1]
+        f = falls[(falls > tr) & (falls < tnext)]
+        if len(f) != 1:
+            raise MeasureError(f"clock cycle at {tr:.4g} s has {len(f)} falling edges")
+        if at(t, cols["rst"], f[0]) > thr:
+            continue
+        # the code held while this conversion ran, and the one it produced
+        before = sum(int(at(t, cols[b], tr) > thr) << (5 - i) for i, b in enumerate(CODE_BITS))
+        code = sum(int(at(t, cols[b], tnext) > thr) << (5 - i) for i, b in enumerate(CODE_BITS))
+        out.append({
+            "t": tr,
+            "vin": float(at(t, cols["vsrc"], tr)),
+            "before": before,
+            "code": code,
+            "strobe": int(at(t, cols["strobe"], tnext) > thr),
+        })
+    if not out:
+        raise MeasureError("no conversion outside reset")
+    return out
+
+
+def errors(convs):
+    return [abs(c["code"] - ideal_code(c["vin"])) for c in convs]
+
+
+def ramp_figures(convs):
+    """max |code - ideal| once tracked, and the codes 0..63 never seen over the record."""
+    err = errors(convs)
+    first = next((i for i, e in enumerate(err) if e <= 1), None)
+    if first is None:
+        raise MeasureError("the code never came within 1 LSB of ideal")
+    return {
+        "max_error_lsb": max(err[first:]),
+        "missing_codes": 64 - len({c["code"] for c in convs}),
+        "tracked_from_us": convs[first]["t"] * 1e6,
+    }
+
+
+def settle_clocks(convs, t_step, t_end):
+    """Clocks from the step (first sampling edge after t_step is clock 1) until the code is, and stays
+    until t_end, within 1 LSB of ideal."""
+    window = [c for c in convs if t_step < c["t"] < t_end]
+    if not window:
+        raise MeasureError(f"no conversion between {t_step:.4g} s and {t_end:.4g} s")
+    err = errors(window)
+    if err[-1] > 1:
+        raise MeasureError(f"the code has not settled by {t_end:.4g} s")
+    last_bad = max((i for i, e in enumerate(err) if e > 1), default=-1)
+    return last_bad + 2
+
+
+def idle_strobes(convs):
+    """Strobes in conversions whose input lay within 1 LSB of the code held at their sampling edge."""
+    return sum(c["strobe"] for c in convs if abs(c["vin"] - level(c["before"])) < LSB)
+
+
+def window_max_error(convs, t_from):
+    window = [c for c in convs if c["t"] >= t_from]
+    if not window:
+        raise MeasureError(f"no conversion after {t_from:.4g} s")
+    return max(errors(window))
+
+
+def step_times(cols):
+    """The up step (the input's first upward crossing of 0.6 V), the down step after it, the record's end."""
+    t, v = cols["time"], cols["vsrc"]
+    up = crossings(t, v, 0.6, rising=True)
+    if len(up) != 1:
+        raise MeasureError(f"{len(up)} upward steps in the input, expected 1")
+    down = crossings(t, v, 0.6, rising=False)
+    down = down[down > up[0]]
+    if len(down) != 1:
+        raise MeasureError(f"{len(down)} downward steps after the up step, expected 1")
+    return up[0], down[0], t[-1]
+
+
+def env_float(name):
+    v = os.environ.get(name)
+    if v is None:
+        raise MeasureError(f"${name} is not set")
+    return float(v)
+
+
+def main(argv):
+    args = argv[1:]
+    kind = args.pop(0) if args else None
+    if kind not in ("ramp", "step", "ripple"):
+        print(__doc__, file=sys.stderr)
+        return 2
+    try:
+        window_s = None
+        if kind == "ripple":
+            if not args:
+                raise MeasureError("ripple needs the window in us")
+            window_s = float(args.pop(0)) * 1e-6
+        path = args[0] if args else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "waves.txt")
+        thr = env_float("SIGNOFF_VDD") / 2
+        cols = read_waves(path)
+        convs = conversions(cols, thr)
+        figs = {}
+        if kind == "ramp":
+            figs = ramp_figures(convs)
+            with open(os.path.join(os.path.dirname(path), "codes.csv"), "w") as f:
+                f.write("t_us,vin_v,ideal,code,strobe\n")
+                for c in convs:
+                    f.write(f"{c['t']*1e6:.3f},{c['vin']:.6f},{ideal_code(c['vin'])},{c['code']},{c['strobe']}\n")
+        elif kind == "step":
+            t_up, t_down, t_end = step_times(cols)
+            figs["settle_up_clocks"] = settle_clocks(convs, t_up, t_down)
+            figs["settle_down_clocks"] = settle_clocks(convs, t_down, t_end)
+            figs["idle_strobes"] = idle_strobes(convs)
+        else:
+            figs["max_error_lsb"] = window_max_error(convs, cols["time"][-1] - window_s)
+    except (MeasureError, ValueError) as e:
+        print(f"atilev_measure {kind}: {e}", file=sys.stderr)
+        return 1
+    for name, value in figs.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
