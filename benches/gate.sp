@@ -2,16 +2,17 @@
 * One transient of 23 1 us conversions after an idle one: CMP_V, CMP_D (bench PWL, 1 ns edges, each
 * through a pair of sky130_fd_sc_hd__inv_1) rise at 150 ns into the cycle, one of them later by the
 * residue r, and fall at 505 ns (low for the second half, as while CHG is low).
-* Cycles 1..11: CMP_V first, r = 0.95..1.95 LSB_t in steps of 0.1; cycles 12..22: CMP_D first, same
-* residues; cycle 23: r = 3 LSB_t (Vernier runs). Cycle 1 (r = 0.95) gives the energy with the gate closed.
+* Cycles 1..11: CMP_V first, r = 1.00..1.50 LSB_t in steps of 0.05; cycles 12..22: CMP_D first, same
+* residues; cycle 23: r = 3 LSB_t (Vernier runs). Cycle 1 (r = 1.00) gives the energy with the gate closed.
 * LSB_t is measured first by a short run of the replica (117.33 Cu of unit MIMs charged by a 3 PU +
 * 3 PUC copy): LSB_t = LSB * dt/dV between 0.3 and 0.9 V; the residues are then set in LSB_t.
 * A second replica, one MIM plate of C_T's area, is printed beside it (lsb_t_plate_ns): its edge
 * term does not scale with the unit's, so it misses the corner's Cu (+12% vs +22% at ss).
 * Prints: lsb_t_ns, lsb_t_plate_ns, gate_pos_lsb, gate_neg_lsb (residue where GATE switches, each
-* sign, midpoint of the last 0 and the first 1), sign_errors, vernier_step_lsb (fast line,
-* stages 4..7), vernier_slow_lsb (slow line, per stage, stages 5..14; the first stages after a
-* line's start run fast in both lines and cancel at the taps), tsub_residue_err_lsb (TNV - TPV less r, at r = 3),
+* sign, midpoint of the last 0 and the first 1), gate_monotonic (1 when GATE, read cycle by cycle,
+* is 0 up to one residue and 1 above it for both signs, else 0), sign_errors, vernier_step_lsb
+* (fast line, per stage, f1..f7), vernier_slow_lsb (slow line, per stage, s2..s14),
+* tsub_residue_err_lsb (TNV - TPV less r, at r = 3),
 * e_conv_vernier_pj and e_conv_idle_pj (tsub + Vernier supply, one conversion with and without the
 * Vernier running), cin_cmpv_ff, cin_cmpd_ff (charge into each input at its rise / VDD).
 .param lsbt=3.4n
@@ -55,30 +56,30 @@ VCV cvr 0 PWL(0 0
 + {9u+150n+0} 0 {9u+150n+0+1n} {vdd} {9u+505n} {vdd} {9u+506n} 0
 + {10u+150n+0} 0 {10u+150n+0+1n} {vdd} {10u+505n} {vdd} {10u+506n} 0
 + {11u+150n+0} 0 {11u+150n+0+1n} {vdd} {11u+505n} {vdd} {11u+506n} 0
-+ {12u+150n+0.95*lsbt} 0 {12u+150n+0.95*lsbt+1n} {vdd} {12u+505n} {vdd} {12u+506n} 0
-+ {13u+150n+1.05*lsbt} 0 {13u+150n+1.05*lsbt+1n} {vdd} {13u+505n} {vdd} {13u+506n} 0
-+ {14u+150n+1.15*lsbt} 0 {14u+150n+1.15*lsbt+1n} {vdd} {14u+505n} {vdd} {14u+506n} 0
-+ {15u+150n+1.25*lsbt} 0 {15u+150n+1.25*lsbt+1n} {vdd} {15u+505n} {vdd} {15u+506n} 0
-+ {16u+150n+1.35*lsbt} 0 {16u+150n+1.35*lsbt+1n} {vdd} {16u+505n} {vdd} {16u+506n} 0
-+ {17u+150n+1.45*lsbt} 0 {17u+150n+1.45*lsbt+1n} {vdd} {17u+505n} {vdd} {17u+506n} 0
-+ {18u+150n+1.55*lsbt} 0 {18u+150n+1.55*lsbt+1n} {vdd} {18u+505n} {vdd} {18u+506n} 0
-+ {19u+150n+1.65*lsbt} 0 {19u+150n+1.65*lsbt+1n} {vdd} {19u+505n} {vdd} {19u+506n} 0
-+ {20u+150n+1.75*lsbt} 0 {20u+150n+1.75*lsbt+1n} {vdd} {20u+505n} {vdd} {20u+506n} 0
-+ {21u+150n+1.85*lsbt} 0 {21u+150n+1.85*lsbt+1n} {vdd} {21u+505n} {vdd} {21u+506n} 0
-+ {22u+150n+1.95*lsbt} 0 {22u+150n+1.95*lsbt+1n} {vdd} {22u+505n} {vdd} {22u+506n} 0
++ {12u+150n+1.000*lsbt} 0 {12u+150n+1.000*lsbt+1n} {vdd} {12u+505n} {vdd} {12u+506n} 0
++ {13u+150n+1.050*lsbt} 0 {13u+150n+1.050*lsbt+1n} {vdd} {13u+505n} {vdd} {13u+506n} 0
++ {14u+150n+1.100*lsbt} 0 {14u+150n+1.100*lsbt+1n} {vdd} {14u+505n} {vdd} {14u+506n} 0
++ {15u+150n+1.150*lsbt} 0 {15u+150n+1.150*lsbt+1n} {vdd} {15u+505n} {vdd} {15u+506n} 0
++ {16u+150n+1.200*lsbt} 0 {16u+150n+1.200*lsbt+1n} {vdd} {16u+505n} {vdd} {16u+506n} 0
++ {17u+150n+1.250*lsbt} 0 {17u+150n+1.250*lsbt+1n} {vdd} {17u+505n} {vdd} {17u+506n} 0
++ {18u+150n+1.300*lsbt} 0 {18u+150n+1.300*lsbt+1n} {vdd} {18u+505n} {vdd} {18u+506n} 0
++ {19u+150n+1.350*lsbt} 0 {19u+150n+1.350*lsbt+1n} {vdd} {19u+505n} {vdd} {19u+506n} 0
++ {20u+150n+1.400*lsbt} 0 {20u+150n+1.400*lsbt+1n} {vdd} {20u+505n} {vdd} {20u+506n} 0
++ {21u+150n+1.450*lsbt} 0 {21u+150n+1.450*lsbt+1n} {vdd} {21u+505n} {vdd} {21u+506n} 0
++ {22u+150n+1.500*lsbt} 0 {22u+150n+1.500*lsbt+1n} {vdd} {22u+505n} {vdd} {22u+506n} 0
 + {23u+150n+0} 0 {23u+150n+0+1n} {vdd} {23u+505n} {vdd} {23u+506n} 0)
 VCD cdr 0 PWL(0 0
-+ {1u+150n+0.95*lsbt} 0 {1u+150n+0.95*lsbt+1n} {vdd} {1u+505n} {vdd} {1u+506n} 0
-+ {2u+150n+1.05*lsbt} 0 {2u+150n+1.05*lsbt+1n} {vdd} {2u+505n} {vdd} {2u+506n} 0
-+ {3u+150n+1.15*lsbt} 0 {3u+150n+1.15*lsbt+1n} {vdd} {3u+505n} {vdd} {3u+506n} 0
-+ {4u+150n+1.25*lsbt} 0 {4u+150n+1.25*lsbt+1n} {vdd} {4u+505n} {vdd} {4u+506n} 0
-+ {5u+150n+1.35*lsbt} 0 {5u+150n+1.35*lsbt+1n} {vdd} {5u+505n} {vdd} {5u+506n} 0
-+ {6u+150n+1.45*lsbt} 0 {6u+150n+1.45*lsbt+1n} {vdd} {6u+505n} {vdd} {6u+506n} 0
-+ {7u+150n+1.55*lsbt} 0 {7u+150n+1.55*lsbt+1n} {vdd} {7u+505n} {vdd} {7u+506n} 0
-+ {8u+150n+1.65*lsbt} 0 {8u+150n+1.65*lsbt+1n} {vdd} {8u+505n} {vdd} {8u+506n} 0
-+ {9u+150n+1.75*lsbt} 0 {9u+150n+1.75*lsbt+1n} {vdd} {9u+505n} {vdd} {9u+506n} 0
-+ {10u+150n+1.85*lsbt} 0 {10u+150n+1.85*lsbt+1n} {vdd} {10u+505n} {vdd} {10u+506n} 0
-+ {11u+150n+1.95*lsbt} 0 {11u+150n+1.95*lsbt+1n} {vdd} {11u+505n} {vdd} {11u+506n} 0
++ {1u+150n+1.000*lsbt} 0 {1u+150n+1.000*lsbt+1n} {vdd} {1u+505n} {vdd} {1u+506n} 0
++ {2u+150n+1.050*lsbt} 0 {2u+150n+1.050*lsbt+1n} {vdd} {2u+505n} {vdd} {2u+506n} 0
++ {3u+150n+1.100*lsbt} 0 {3u+150n+1.100*lsbt+1n} {vdd} {3u+505n} {vdd} {3u+506n} 0
++ {4u+150n+1.150*lsbt} 0 {4u+150n+1.150*lsbt+1n} {vdd} {4u+505n} {vdd} {4u+506n} 0
++ {5u+150n+1.200*lsbt} 0 {5u+150n+1.200*lsbt+1n} {vdd} {5u+505n} {vdd} {5u+506n} 0
++ {6u+150n+1.250*lsbt} 0 {6u+150n+1.250*lsbt+1n} {vdd} {6u+505n} {vdd} {6u+506n} 0
++ {7u+150n+1.300*lsbt} 0 {7u+150n+1.300*lsbt+1n} {vdd} {7u+505n} {vdd} {7u+506n} 0
++ {8u+150n+1.350*lsbt} 0 {8u+150n+1.350*lsbt+1n} {vdd} {8u+505n} {vdd} {8u+506n} 0
++ {9u+150n+1.400*lsbt} 0 {9u+150n+1.400*lsbt+1n} {vdd} {9u+505n} {vdd} {9u+506n} 0
++ {10u+150n+1.450*lsbt} 0 {10u+150n+1.450*lsbt+1n} {vdd} {10u+505n} {vdd} {10u+506n} 0
++ {11u+150n+1.500*lsbt} 0 {11u+150n+1.500*lsbt+1n} {vdd} {11u+505n} {vdd} {11u+506n} 0
 + {12u+150n+0} 0 {12u+150n+0+1n} {vdd} {12u+505n} {vdd} {12u+506n} 0
 + {13u+150n+0} 0 {13u+150n+0+1n} {vdd} {13u+505n} {vdd} {13u+506n} 0
 + {14u+150n+0} 0 {14u+150n+0+1n} {vdd} {14u+505n} {vdd} {14u+506n} 0
@@ -122,6 +123,7 @@ CLT7 th7 0 5f
 .control
 set num_threads=1
 option trtol=1
+option reltol=1e-4
 save r rp
 * pass 1: LSB_t from the replica
 tran 0.2n 600n
@@ -135,21 +137,21 @@ set lpv = "$&lsbp_s"
 alterparam lsbt = $&lsbt_s
 reset
 * pass 2: the conversions
-save r vdd gate sign_a tpv tnv th7 xv.f3 xv.f7 xv.s4 xv.s14 cmp_v cmp_d i(VDDT) i(VPV) i(VPD)
+save r vdd gate sign_a tpv tnv th7 xv.f1 xv.f7 xv.s2 xv.s14 cmp_v cmp_d i(VDDT) i(VPV) i(VPD)
 tran 1n 25u
 meas tran ra WHEN v(r)=0.3 CROSS=1
 meas tran rb WHEN v(r)=0.9 CROSS=1
 let lsbt2 = 9.375e-3*(rb-ra)/0.6
 meas tran vd FIND v(vdd) AT=1u
 * the Vernier's steps and the passed residue, in cycle 23 (r = 3 LSB_t)
-meas tran e1 WHEN v(xv.f3)=0.9 RISE=1 FROM=23u
+meas tran e1 WHEN v(xv.f1)=0.9 RISE=1 FROM=23u
 meas tran e7 WHEN v(xv.f7)=0.9 RISE=1 FROM=23u
-meas tran s2 WHEN v(xv.s4)=0.9 RISE=1 FROM=23u
+meas tran s2 WHEN v(xv.s2)=0.9 RISE=1 FROM=23u
 meas tran s14 WHEN v(xv.s14)=0.9 RISE=1 FROM=23u
 meas tran tp WHEN v(tpv)=0.9 RISE=1 FROM=23u
 meas tran tq WHEN v(tnv)=0.9 RISE=1 FROM=23u
-let stepf = (e7-e1)/4/lsbt2
-let steps = (s14-s2)/10/lsbt2
+let stepf = (e7-e1)/6/lsbt2
+let steps = (s14-s2)/12/lsbt2
 let rerr = (tq-tp)/lsbt2 - 3
 * energy of one conversion from the tsub + Vernier supply (cycle start + 100 ns to next + 100 ns)
 meas tran qv INTEG i(VDDT) FROM=23.1u TO=24.1u
@@ -178,6 +180,9 @@ linearize gate sign_a
 let gp = -1
 let gn = -1
 let serr = 0
+let mono = 1
+let pp = 0
+let pn = 0
 let k = 0
 while k lt 11
   let ip = (1+k)*1000 + 490
@@ -187,9 +192,19 @@ while k lt 11
   echo "cycle $&k gate_v_first $&gpk gate_d_first $&gnk"
   if gpk lt $vhs
     let gp = k
+    if pp gt 0
+      let mono = 0
+    end
+  else
+    let pp = 1
   end
   if gnk lt $vhs
     let gn = k
+    if pn gt 0
+      let mono = 0
+    end
+  else
+    let pn = 1
   end
   if v(sign_a)[ip] lt $vhs
     let serr = serr + 1
@@ -216,10 +231,11 @@ if gn lt 0
   echo "gate open at the smallest residue, CMP_D first"
   quit 1
 end
-let gpos = 0.95 + 0.1*(gp + 0.5)
-let gneg = 0.95 + 0.1*(gn + 0.5)
+let gpos = 1.0 + 0.05*(gp + 0.5)
+let gneg = 1.0 + 0.05*(gn + 0.5)
 echo "gate_pos_lsb = $&gpos"
 echo "gate_neg_lsb = $&gneg"
+echo "gate_monotonic = $&mono"
 echo "sign_errors = $&serr"
 .endc
 .end

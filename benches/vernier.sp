@@ -132,6 +132,7 @@ CLT7 th7 0 5f
 .control
 set num_threads=1
 option trtol=1
+option reltol=1e-4
 save r
 tran 0.2n 600n
 meas tran ra WHEN v(r)=0.3 CROSS=1

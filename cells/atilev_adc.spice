@@ -54,22 +54,22 @@ ALOGIC [d_clk d_rst d_en d_sa d_gt d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1]
 AOUT [d_ens d_stb d_sgn d_c5 d_c4 d_c3 d_c2 d_c1 d_c0]
 + [ens_l stb_l sgn_l c5_l c4_l c3_l c2_l c1_l c0_l] atilev_from_logic
 .model atilev_from_logic dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p
-XBENS ens_l VSS VSS VDD VDD ENS sky130_fd_sc_hd__buf_2
+XBENS ens_l VSS VSS VDD VDD ENS sky130_fd_sc_hd__buf_1
 * the DTC's code bits
-XBD5 c5_l VSS VSS VDD VDD DB5 sky130_fd_sc_hd__buf_2
-XBD4 c4_l VSS VSS VDD VDD DB4 sky130_fd_sc_hd__buf_2
-XBD3 c3_l VSS VSS VDD VDD DB3 sky130_fd_sc_hd__buf_2
-XBD2 c2_l VSS VSS VDD VDD DB2 sky130_fd_sc_hd__buf_2
-XBD1 c1_l VSS VSS VDD VDD DB1 sky130_fd_sc_hd__buf_2
-XBD0 c0_l VSS VSS VDD VDD DB0 sky130_fd_sc_hd__buf_2
+XBD5 c5_l VSS VSS VDD VDD DB5 sky130_fd_sc_hd__buf_1
+XBD4 c4_l VSS VSS VDD VDD DB4 sky130_fd_sc_hd__buf_1
+XBD3 c3_l VSS VSS VDD VDD DB3 sky130_fd_sc_hd__buf_1
+XBD2 c2_l VSS VSS VDD VDD DB2 sky130_fd_sc_hd__buf_1
+XBD1 c1_l VSS VSS VDD VDD DB1 sky130_fd_sc_hd__buf_1
+XBD0 c0_l VSS VSS VDD VDD DB0 sky130_fd_sc_hd__buf_1
 * the output pins
-XBO5 c5_l VSS VSS VDD VDD CODE5 sky130_fd_sc_hd__buf_2
-XBO4 c4_l VSS VSS VDD VDD CODE4 sky130_fd_sc_hd__buf_2
-XBO3 c3_l VSS VSS VDD VDD CODE3 sky130_fd_sc_hd__buf_2
-XBO2 c2_l VSS VSS VDD VDD CODE2 sky130_fd_sc_hd__buf_2
-XBO1 c1_l VSS VSS VDD VDD CODE1 sky130_fd_sc_hd__buf_2
-XBO0 c0_l VSS VSS VDD VDD CODE0 sky130_fd_sc_hd__buf_2
-XBOS sgn_l VSS VSS VDD VDD SIGN sky130_fd_sc_hd__buf_2
-XBOT stb_l VSS VSS VDD VDD STROBE sky130_fd_sc_hd__buf_2
+XBO5 c5_l VSS VSS VDD VDD CODE5 sky130_fd_sc_hd__buf_1
+XBO4 c4_l VSS VSS VDD VDD CODE4 sky130_fd_sc_hd__buf_1
+XBO3 c3_l VSS VSS VDD VDD CODE3 sky130_fd_sc_hd__buf_1
+XBO2 c2_l VSS VSS VDD VDD CODE2 sky130_fd_sc_hd__buf_1
+XBO1 c1_l VSS VSS VDD VDD CODE1 sky130_fd_sc_hd__buf_1
+XBO0 c0_l VSS VSS VDD VDD CODE0 sky130_fd_sc_hd__buf_1
+XBOS sgn_l VSS VSS VDD VDD SIGN sky130_fd_sc_hd__buf_1
+XBOT stb_l VSS VSS VDD VDD STROBE sky130_fd_sc_hd__buf_1
 
 .ends atilev_adc

@@ -1,85 +1,43 @@
-* atilev_dcell, atilev_dsrc: the delay line of the time subtractor and the Vernier converter.
+* atilev_dcell: one delay stage of the time subtractor and the Vernier converter (Atilev architecture,
+* sections 4 and 5; design review DR-2). A current-starved inverter with a MIM load, 5 FETs.
 *
-* A delay line is a chain of atilev_dcell stages that share one current source, atilev_dsrc, on
-* their common node M. A stage is active from the rise of its input until its output rises; only the
-* active stage (and, for ~0.2 ns at each hand-over, its successor) is joined to M. So the source's
-* drain stays at a steady ~0.3 V for the whole run of the line, and the stage's MIM node X falls at
-* I/C from VDD with nothing to share its charge with.
-* Why a shared source: a long-L mirror switched on and off in every stage moves its own drain from
-* 0 V to its saturation voltage each time; with W=6 L=8 that took ~20 fC out of a 9 fF node (X fell
-* to 0.2 V at once) and kicked NB by +45 mV (see the time-subtractor delay-cell note). Shared, the
-* source starts once per line; its start is alike in every line, and it cancels wherever two lines
-* are compared (Vernier taps, gate against reference, matched delays).
+* Ports: VDD VSS IN OUT NB, parameter lc (MIM length, um; width 2 um)
+*   IN   rising = the timed event; all inputs are low during the reset phase (CHG low).
+*   OUT  rises one stage delay after IN rises; falls soon after IN falls (PA recharges X).
+*   NB   bias line (atilev_bias): every stage takes its own current from it, so no stage waits on
+*        another and there is no hand-over logic.
+* While IN is low, PA holds X at VDD and SW is off (NU holds S at 0 V). IN rises: PA turns off, SW
+* joins X to S, and X falls at I(NU) / C_X until the output inverter trips (~0.85 V at tt); X then
+* goes on to 0 V and NU stops (no static current in either state).
+* Delay ~ (C_X (VDD - V_trip) - Q_S) / I(NU) + t_inv, with C_X = MIM + ~2.5 fF of gates and junctions.
+* Q_S is the charge S takes from X when SW closes (S from 0 V to ~1.2 V, NU from triode to
+* saturation): the same in every stage, so it is part of the stage delay. In the tt chain run it and
+* the output inverter's delay nearly cancel: delay ~ 0.46 LSB_t per um of lc, + ~0.03 LSB_t.
+* lc = 1.90 (~0.95 Cu): tau_f = 1 LSB_t at tt (set in the vernier bench; thresholds 0.9..6.9 at tt).
 *
-* atilev_dcell  ports VDD VSS IN OUT M NC, parameter lc (MIM length, um; width 2 um)
-*   IN   rising = the timed event; all inputs are low during the reset phase.
-*   OUT  rises one stage delay after IN; low again ~0.3 ns after IN falls.
-*   M    the line's current node (atilev_dsrc).  NC  cascode gate line from atilev_bias.
-*   Delay ~ (C_mim + C_par) * (VDD - V_trip) / I_line + three gate delays (hand-over).
-*   lc = 2: one Cu (tau_f = 1 LSB_t with I_line = 2.8 uA). Gate stage (in atilev_tsub): lc = 2.11,
-*   set at tt: at the fourth place of a line, where the line's start transient still slows stages,
-*   1.35 Cu of area (lc = 2.746) gave g ~1.6 LSB_t. The tt gate bench still reads 1.3..1.6 with a
-*   conversion-to-conversion spread (see the note on decisions that depend on the conversion before).
-*   Active window: G = NC while IN = 1 and OB = 1 (not yet done), else 0. N2 is then a cascode:
-*   M = NC - Vgs(N2) ~0.3 V, whichever stage is active. When done, G falls and F1-F3 pull X to 0, so
-*   X never floats near the output inverter's trip point (no crowbar, no noise re-trigger).
-*   No static current: every node is at a rail in both idle states (IN = 0, and IN = 1 done).
+* Why NU is W=1.5 L=2 and not NU units at L=8 (scratch chain runs, 8 stages, tt/ss/ff):
+* - idle, NU sits in triode with its whole channel formed; the charge it gives up or takes when S
+*   steps scales as W*L per stage, i.e. as L^2 at a given current. With L=8 (W=2) X fell to ~0.3 V
+*   at once and stage delays wandered 0.05..0.5 LSB_t; L=4 and L=3 still dropped X to 0.9 / 1.2 V.
+* - at L=2 (W=1.5) the drop is 1.8 -> 1.28 V and NB moves by a few mV during a run (stage delays
+*   0.91..0.97 LSB_t along a chain of 8 at tt; the slow part is NB's settling after the kicks).
+* - the shorter L mirrors NB's L=8 reference less well across corners: per um of W, the L=2
+*   current against the charging current I_chg is 0.50 (tt), 0.45 (ss), 0.60 (ff); with the
+*   (VDD - V_trip) term this left the stage delay at +10% (ss) and -3% (ff) of LSB_t (W=1.2, lc=2).
+*   L=1 gave +14% / -11%. (L=8 tracks I_chg within -6.5% / +2%, but fails on the charge above.)
+* SW is below X and above NU (not below NU): with SW at VSS, S floats up to ~0.3 V when idle and
+* its fall at each start kicked NB down by ~3 mV a stage, 24 mV over a chain of 8 (delays +13%).
 
-.subckt atilev_dcell VDD VSS IN OUT M NC lc=2
-* reset pull-up of X (IN low); off during the timed edge
+.subckt atilev_dcell VDD VSS IN OUT NB lc=1.90
+* reset: X to VDD while IN is low (minimum size: the reset phase lasts hundreds of ns)
 XPA X IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* N2: path from X to the line, a cascode at NC while active. lvt so that M = NC - Vgs sits at ~0.3 V,
-* which keeps the source (W=5.2 L=8) saturated at ss, 0 C (regular Vt left M at 0.11 V there)
-XN2 X G M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* load: MIM (top plate on X), one Cu at lc = 2; its C follows the converters' C_T across the cap corner
+* switch: joins X to the starved source while IN is high (minimum size: small junction on S)
+XSW X IN S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* starved source on NB: ~2.3 uA at tt (W=1.5 L=2; see the header for the choice of L)
+XNU S NB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* load: MIM, top plate on X; its C follows the converters' C_T across the cap corner
 XC1 X VSS sky130_fd_pr__cap_mim_m3_1 w=2 l={lc}
-* output inverter (trip ~0.8 V at tt) and its complement OB
+* output inverter (trip a little below VDD/2: PMOS 0.84/0.15 against NMOS 0.42/0.15)
 XPO OUT X VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNO OUT X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPB OB OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNB OB OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* NAB = not (IN and OB): low only while the stage is active
-XP1 NAB IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP2 NAB OB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN3 NAB OB N3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN4 N3 IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* G driver, powered from NC (a few fF of N2 gate: ~1 fC from the NC line per stage)
-XPG G NAB NC VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNG G NAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* done: X to 0 once G is off: NAB and OUT and IN. OUT keeps the path open at the start (NAB is
-* still high for a gate delay after IN rises: with NAB and IN alone, X lost charge there and some
-* stages fired at once); IN opens it at reset, so PA does not fight it
-XF1 X NAB F1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XF2 F1 OUT F2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XF3 F2 IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends atilev_dcell
-
-* atilev_dsrc  ports VDD VSS M NB ST: the current source of one delay line, 2.8 uA
-*   ST   the line's input (its first stage's IN): low = idle, high = the line runs.
-*   NS: 2.8 NMOS units by W at the unit's L (W*L = 45 um^2: sigma(I)/I ~1%, so the lines match);
-*   W set at tt for a steady stage delay of 1 LSB_t (W=5.2 gave 1.25 LSB_t, W=6.5 gave 0.85).
-*   Its gate NBL is a sampled copy of NB: joined to NB by SW while the line is idle, held on
-*   ~1.5 pF of MOS capacitance while it runs. When the line starts, M steps from 0 to ~0.3 V and,
-*   through NS's channel, lifts NBL by a few mV; with NBL held, the current then stays constant
-*   for the whole run (a fixed scale factor, alike in every line), and the charge comes back when
-*   M returns to 0 at the end of the line. With NBL on a 60 kOhm RC instead, the lift decayed
-*   during the run (~90 ns): early stages ran ~12% faster than late ones, and the Vernier's fast
-*   line (7 stages) and slow line (14) differed in step (see the time-subtractor delay-cell note).
-.subckt atilev_dsrc VDD VSS M NB ST
-XNS M NBL VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=8 ad=1.624 as=1.624 pd=11.78 ps=11.78
-* SW opens on ST's rise, two gate delays before the first stage reaches M
-XIP STB ST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIN STB ST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSW NB STB NBL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* MOS capacitors (8.5 fF/um^2, moderate inversion at NB ~0.72 V)
-XCF1 VSS NBL VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCF2 VSS NBL VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-.ends atilev_dsrc
-
-* atilev_dload  ports VDD VSS IN: the load of one atilev_dcell input (dummy at the end of a line)
-.subckt atilev_dload VDD VSS IN
-XP1 VDD IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP2 VDD IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1 VSS IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN2 VSS IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends atilev_dload

@@ -4,11 +4,13 @@
 *   OUT = 1 when A rose before B (also when A rose and B did not); 0 when B rose first or neither.
 *   Both inputs low: reset (N1 = N2 = 1, OUT = 0). The decision holds while the inputs stay high.
 * Cross-coupled NAND pair: N1 = nand(A, N2), N2 = nand(B, N1). The first input to rise pulls its
-* NAND low and holds the other high. Both halves are drawn alike and loaded alike (an output
-* inverter on each side), so the decision point sits at zero skew; near zero the pair may stay
-* metastable for a while, which is harmless where it is used (the residue is then far below the
-* gate, or the Vernier reads k vs k +- 1).
-* Input load: one 0.42/0.15 nfet and one 0.42/0.15 pfet gate per input.
+* NAND low and holds the other high. 10 FETs: N1 alone carries the output inverter, so the pair is
+* loaded ~1 fF unevenly; the decision point then sits a few tens of ps off zero skew, the same in
+* every instance (it moves the gate and all Vernier thresholds alike, and is inside the tuned lc).
+* Near zero skew the pair may stay metastable for a while, which is harmless where it is used (the
+* residue is then far below the gate, or the Vernier reads k vs k +- 1).
+* Input load: one 0.42/0.15 nfet and one 0.42/0.15 pfet gate per input, the same as an atilev_dcell
+* input, so atilev_tload is the dummy for both.
 
 .subckt atilev_tcomp VDD VSS A B OUT
 * side A
@@ -21,14 +23,13 @@ XPB1 N2 B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 XPB2 N2 N1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNB1 N2 B SB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNB2 SB N1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* outputs: OUT = not N1; the matching inverter on N2 is a load only
+* output: OUT = not N1
 XPO OUT N1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNO OUT N1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPD OUTB N2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XND OUTB N2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends atilev_tcomp
 
-* atilev_tload  ports VDD VSS IN: the load of one atilev_tcomp input (dummy, so taps load alike)
+* atilev_tload  ports VDD VSS IN: the load of one atilev_tcomp or atilev_dcell input (a dummy, so
+* every delay stage output sees the same load)
 .subckt atilev_tload VDD VSS IN
 XP VDD IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN VSS IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -269,3 +269,74 @@ def test_cli_without_vdd_fails(tmp_path):
     r = subprocess.run([sys.executable, os.path.join(HERE, "..", "tools", "atilev_measure.py"), "ramp", str(p)],
                        capture_output=True, text=True, env=env)
     assert r.returncode == 1 and "SIGNOFF_VDD" in r.stderr
+
+
+# ---- gate window (core and time subtractor) ----
+
+def gatewin_cols(cases):
+    """cases: list of (code, offset in LSB, gate) one per conversion; GATE is high from 300 ns into
+    the conversion until 10 ns after its falling edge, when it is open. A last conversion at a level
+    itself (offset 0, as a bench's warm-up) ends the record."""
+    cases = list(cases) + [(32, 0.0, 0)]
+    n = len(cases) - 1
+    t = np.arange(0, (n + 1) * 1e-6, STEP)
+    clk = np.zeros_like(t)
+    for k in range(n + 1):
+        clk += square(t, k * 1e-6, k * 1e-6 + 0.5e-6)
+    vsrc = np.zeros_like(t)
+    gate = np.zeros_like(t)
+    code = np.zeros_like(t)
+    for k, (c, x, g) in enumerate(cases):
+        sel = (t >= k * 1e-6 - 0.4e-6) & (t < (k + 1) * 1e-6 - 0.4e-6 if k < n else t >= 0)
+        vsrc[sel] = m.level(c) + x * m.LSB
+        code[sel] = c
+        gate += g * square(t, k * 1e-6 + 0.3e-6, k * 1e-6 + 0.51e-6)
+    cols = {"time": t, "clk": clk * VDD, "vsrc": vsrc, "gate": gate * VDD}
+    for i in range(6):
+        cols[f"db{5 - i}"] = ((code.astype(int) >> (5 - i)) & 1) * VDD
+    return cols
+
+
+def sweep(code, sign, threshold, xs=(0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6)):
+    return [(code, sign * x, int(x > threshold)) for x in xs]
+
+
+def test_gate_window_known_answer():
+    f = m.gate_window(gatewin_cols(sweep(32, 1, 1.25) + sweep(32, -1, 1.25)), VDD / 2)
+    assert f["lo_lsb"] == pytest.approx(1.25) and f["hi_lsb"] == pytest.approx(1.25)
+    assert f["nonmonotonic"] == 0 and f["groups"] == 2
+
+
+def test_gate_window_worst_in_both_orders():
+    a = sweep(1, 1, 1.15) + sweep(62, -1, 1.45)
+    b = sweep(62, -1, 1.45) + sweep(1, 1, 1.15)
+    for cases in (a, b):
+        f = m.gate_window(gatewin_cols(cases), VDD / 2)
+        assert f["lo_lsb"] == pytest.approx(1.15) and f["hi_lsb"] == pytest.approx(1.45)
+
+
+def test_gate_window_sign_is_kept_apart():
+    # above the level the gate opens at 1.05, below at 1.55: one group each, not one mixed group
+    f = m.gate_window(gatewin_cols(sweep(32, 1, 1.05) + sweep(32, -1, 1.55, xs=(1.0, 1.5, 1.6))), VDD / 2)
+    assert f["lo_lsb"] == pytest.approx(1.05) and f["hi_lsb"] == pytest.approx(1.55)
+
+
+def test_gate_window_counts_a_gate_that_closes_again():
+    cases = sweep(32, 1, 1.15)
+    cases[4] = (32, 1.3, 0)
+    f = m.gate_window(gatewin_cols(cases), VDD / 2)
+    assert f["nonmonotonic"] == 1
+
+
+def test_gate_window_never_open_is_an_error():
+    with pytest.raises(m.MeasureError):
+        m.gate_window(gatewin_cols(sweep(32, 1, 9.0)), VDD / 2)
+
+
+def test_gate_window_missing_gate_fails(tmp_path):
+    cols = gatewin_cols(sweep(32, 1, 1.25))
+    del cols["gate"]
+    p = tmp_path / "waves.txt"
+    write_waves(p, cols)
+    rc, figs, err = run_cli("gatewin", str(p))
+    assert rc == 1 and "gate" in err

@@ -7,6 +7,7 @@ runs this file as its post script:
     python3 tools/atilev_measure.py ramp [WAVES]
     python3 tools/atilev_measure.py step [WAVES]      (steps found where the input crosses 0.6 V)
     python3 tools/atilev_measure.py ripple US [WAVES] (judged over the record's last US microseconds)
+    python3 tools/atilev_measure.py gatewin [WAVES]   (core and time subtractor: where GATE opens)
 
 WAVES defaults to $SIGNOFF_DIR/waves.txt; the logic threshold is $SIGNOFF_VDD / 2. The figures
 are printed as `name = number`. Anything missing, garbled or never found is an error (exit 1),
@@ -182,6 +183,47 @@ def step_times(cols):
     return up[0], down[0], t[-1]
 
 
+def gate_window(cols, thr):
+    """Where GATE opens, in LSB of input from the level of the code held (design review DR-9).
+
+    Each conversion k: the code held is the bench's DB bits and the input is vsrc, both at CLK's
+    k-th rising edge; GATE is read at the falling edge that ends it. Conversions are grouped by
+    code and by the sign of VIN - V(code); within a group, sorted by |VIN - V(code)| in LSB, GATE
+    must go from closed to open once. The group's threshold is the midpoint between the last
+    closed and the first open offset. Returns the lowest and highest thresholds over the groups and
+    the number of groups where GATE is not monotonic in the offset."""
+    need(cols, "time", "clk", "vsrc", "gate", *[b.replace("code", "db") for b in CODE_BITS])
+    t = cols["time"]
+    rises = crossings(t, cols["clk"], thr, rising=True)
+    falls = crossings(t, cols["clk"], thr, rising=False)
+    groups = {}
+    for tr in rises:
+        f = falls[falls > tr]
+        if len(f) == 0:
+            break
+        code = sum(int(at(t, cols[b.replace("code", "db")], tr) > thr) << (5 - i) for i, b in enumerate(CODE_BITS))
+        x = (float(at(t, cols["vsrc"], tr)) - level(code)) / LSB
+        if abs(x) < 0.5:
+            continue  # a warm-up or settling conversion at the level itself
+        g = int(at(t, cols["gate"], f[0]) > thr)
+        groups.setdefault((code, x > 0), []).append((abs(x), g))
+    if not groups:
+        raise MeasureError("no conversion away from its code's level")
+    thresholds, nonmono = [], 0
+    for key, pts in sorted(groups.items()):
+        pts.sort()
+        gates = [g for _, g in pts]
+        if gates[0] != 0 or gates[-1] != 1:
+            raise MeasureError(f"code {key[0]} {'above' if key[1] else 'below'}: GATE does not go from "
+                               f"closed to open over offsets {pts[0][0]:.2f}..{pts[-1][0]:.2f} LSB")
+        first_open = gates.index(1)
+        if any(g == 0 for g in gates[first_open:]):
+            nonmono += 1
+        thresholds.append((pts[first_open - 1][0] + pts[first_open][0]) / 2)
+    return {"lo_lsb": min(thresholds), "hi_lsb": max(thresholds), "nonmonotonic": nonmono,
+            "groups": len(groups)}
+
+
 def env_float(name):
     v = os.environ.get(name)
     if v is None:
@@ -192,7 +234,7 @@ def env_float(name):
 def main(argv):
     args = argv[1:]
     kind = args.pop(0) if args else None
-    if kind not in ("ramp", "step", "ripple"):
+    if kind not in ("ramp", "step", "ripple", "gatewin"):
         print(__doc__, file=sys.stderr)
         return 2
     try:
@@ -204,6 +246,10 @@ def main(argv):
         path = args[0] if args else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "waves.txt")
         thr = env_float("SIGNOFF_VDD") / 2
         cols = read_waves(path)
+        if kind == "gatewin":
+            for name, value in gate_window(cols, thr).items():
+                print(f"{name} = {value}")
+            return 0
         convs = conversions(cols, thr)
         figs = {}
         if kind == "ramp":

@@ -29,3 +29,12 @@ different points, and the gate stage, at the fourth place of a line whose start 
 Log NB, NC and each NBL at each conversion start across such a run; then either move the sampled
 NBL reference off NB (a local low-impedance copy) or give the gate stage settled neighbours (more
 lead stages), and rerun the gate bench with a fine step at all three corners.
+
+## Second cut (closed)
+The delay stages were rebuilt without a shared source, sampled bias or hand-over logic: each stage
+takes its own current from NB through a short source (see the note on the starved source's
+length), and the gate is one stage from TP raced against TN. The gate bench (residues 1.00..1.50
+LSB_t in steps of 0.05, 22 conversions in one transient) then read GATE monotonic in the residue
+for both signs at tt and ss (gate_monotonic = 1): switching between 1.25 and 1.30 (CMP_V first)
+and between 1.20 and 1.25 (CMP_D first) at tt, lc = 2.37. The vernier bench (41 conversions,
+r = 0..8 LSB_t) read no bubbles at tt and ss.

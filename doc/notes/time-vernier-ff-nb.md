@@ -1,0 +1,22 @@
+# Vernier: thresholds long and two bubbles at ff; the lines talk to each other through NB
+
+## What was seen
+vernier bench, stage lc = 1.90: thresholds 1.1, 2.1, 3.7, 4.9, 5.7, 6.9, 7.9 LSB_t and
+therm_bubbles = 2 at ff_1v89_100C (tt: 0.9 .. 6.9, no bubbles; ss: 1.1 .. 7.5, no bubbles).
+The gate bench at ff read a Vernier step of 1.07 LSB_t a stage, where an 8-stage chain alone read
+0.88 at ff against 0.90 at tt (the chain tracks; the Vernier does not).
+The gate bench also read tsub_residue_err_lsb (TNV - TPV less r, r = 3 LSB_t, tt) of -0.006,
+-0.033, -0.104 with the Vernier's stage lc at 2.1, 1.93, 1.90, though the time subtractor did not
+change between the last two runs.
+
+## Likely cause (not confirmed)
+Every stage kicks NB when its switch closes (S from 0 to ~1.2 V through the source's triode
+capacitance) and takes the charge back when it is done. In the Vernier 21 stages run at once in
+two lines, and the slow line starts while the time subtractor's TN delay line is still running,
+so each line's stage delays depend on what the others are doing and on r. At ff, 100 C, NB sits
+at 0.68 V and the bias cell's MOS decoupling on NB is in weaker inversion, so the same kicks move
+NB further.
+
+## To do
+Log NB across a Vernier run at ff; then either give each stage a local MOS capacitor on NB (the
+stage has room for a sixth FET), or cut the kick at its source (a smaller S swing).
