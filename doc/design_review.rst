@@ -35,7 +35,8 @@ drawn yet, so nothing here comes from an extracted layout.
      - blocks step_idle, ramp_error
      - The gate is a delay cell of its own at 1.25 LSB_t; the Vernier's step is 1 LSB_t; the
        window 1 + |e| <= g < 1.5 - |e| is held at every corner; the decoder moves max(1, count).
-     - own bench ``gate`` (three corners); rows step_idle, ramp_error
+     - own bench ``gate`` (three corners); own rows gate_window_lo, gate_window_hi,
+       gate_window_monotonic (``gatewin``, three corners); rows step_idle, ramp_error
    * - DR-3
      - A ramp started from reset (code 32) never shows codes 0 and 1; code 63 needs the last
        sample.
@@ -72,7 +73,7 @@ drawn yet, so nothing here comes from an extracted layout.
      - The whole-ADC ramp at transistor level is ~15-25 minutes of one core.
      - CI time
      - CI budget rewritten; the ramp's run time recorded.
-     - doc/run_times.rst
+     - doc/run_times.rst (the ramp's and the whole CI's wall time)
    * - DR-9
      - No row measured the gate threshold against the input: every held residue of the step bench
        is 0.83 LSB, so a gate at 0.90 LSB (ff) or at 2 LSB (ss) passes step, ripple and levels
@@ -80,10 +81,16 @@ drawn yet, so nothing here comes from an extracted layout.
      - hides a step_idle or ramp_error failure
      - An own row at all three corners: the input where GATE switches, for both signs, at codes
        near 0, 32 and 63, between 1.0 and 1.5 LSB from the ideal V(code).
-     - not covered yet (see signoff/pending)
+     - own rows gate_window_lo (>= 1.0 LSB), gate_window_hi (<= 1.5 LSB) and
+       gate_window_monotonic (0 sweeps) on benches/gatewin.sp: the core and the time subtractor
+       at codes 1, 32 and 62, both signs, offsets 0.9 to 1.6 LSB by 0.1, three corners. The case
+       held: at ss the gate opens below 0.9 LSB with the DTC first (gate_window_lo pending,
+       doc/notes/adc-gate-window-ss.md), while step_idle is still 0 there
    * - DR-10
      - A C_s of 1% of C_T, allowed by the plan, does not follow the MIM corner: at cap low the
        code-63 level moves 0.22 LSB, at cap high 0.17 LSB, past the 0.15 LSB level budget.
      - blocks the level budget at the capacitor corners
      - C_s <= 0.5% of C_T, with its estimate in the schematic before the array is drawn.
-     - own bench ``levels`` at ss and ff (schematic, estimated top-plate wire)
+     - the core's schematic carries C_s ~0.54 Cu (0.46% of C_T: a 2 fF ``* WIRE`` top-plate load
+       and the switch junctions) and sizes C_o and C_r with it; own bench ``levels`` at ss and ff.
+       The extracted value is not known until the core is drawn (pending).

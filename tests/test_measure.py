@@ -76,6 +76,13 @@ def test_ideal_code_and_level():
     assert m.ideal_code(0.3 + m.LSB * 0.999) == 0
     assert m.ideal_code(0.6) == 32
     assert m.ideal_code(0.2) == 0 and m.ideal_code(1.0) == 63
+
+
+def test_ideal_code_on_a_bin_edge_survives_rounding():
+    # mid-scale is the edge of codes 31 and 32; a value rounded a pV low is still on it
+    assert m.ideal_code(0.6 - 1e-12) == 32 and m.ideal_code(0.3 + 5 * m.LSB - 1e-12) == 5
+    # a real 0.1 uV below the edge is below it
+    assert m.ideal_code(0.6 - 1e-7) == 31
     assert m.level(32) == pytest.approx(0.3 + 32.5 * 0.009375)
 
 
@@ -328,9 +335,16 @@ def test_gate_window_counts_a_gate_that_closes_again():
     assert f["nonmonotonic"] == 1
 
 
-def test_gate_window_never_open_is_an_error():
+def test_gate_window_outside_the_sweep_is_bounded_and_counted():
+    # never open above the level, open everywhere below: half a step past each end of the sweep
+    f = m.gate_window(gatewin_cols(sweep(32, 1, 9.0) + sweep(32, -1, 0.5)), VDD / 2)
+    assert f["hi_lsb"] == pytest.approx(1.65) and f["lo_lsb"] == pytest.approx(0.85)
+    assert f["unbracketed"] == 2
+
+
+def test_gate_window_single_offset_is_an_error():
     with pytest.raises(m.MeasureError):
-        m.gate_window(gatewin_cols(sweep(32, 1, 9.0)), VDD / 2)
+        m.gate_window(gatewin_cols([(32, 1.2, 1)]), VDD / 2)
 
 
 def test_gate_window_missing_gate_fails(tmp_path):

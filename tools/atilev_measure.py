@@ -35,8 +35,14 @@ class MeasureError(Exception):
     """The waves do not allow the figure: missing data, a garbled file, or no event found."""
 
 
+# An input exactly on a bin edge (mid-scale, 0.6 V, is the edge of codes 31 and 32) belongs to the
+# upper bin; the simulator's and the file's rounding (~1e-12 V) must not move it down a code, so
+# offsets within EDGE of an edge count as on it (1e-6 LSB, 9.4 nV: far below any real input step).
+EDGE = 1e-6
+
+
 def ideal_code(v):
-    return int(min(63, max(0, math.floor((v - VLOW) / LSB))))
+    return int(min(63, max(0, math.floor((v - VLOW) / LSB + EDGE))))
 
 
 def level(code):
@@ -189,9 +195,11 @@ def gate_window(cols, thr):
     Each conversion k: the code held is the bench's DB bits and the input is vsrc, both at CLK's
     k-th rising edge; GATE is read at the falling edge that ends it. Conversions are grouped by
     code and by the sign of VIN - V(code); within a group, sorted by |VIN - V(code)| in LSB, GATE
-    must go from closed to open once. The group's threshold is the midpoint between the last
-    closed and the first open offset. Returns the lowest and highest thresholds over the groups and
-    the number of groups where GATE is not monotonic in the offset."""
+    should go from closed to open once. The group's threshold is the midpoint between the last
+    closed and the first open offset; where GATE is open at every offset, or at none, the threshold
+    lies outside the sweep and half a step beyond its end stands for it (counted as unbracketed).
+    Returns the lowest and highest thresholds over the groups, the number of groups where GATE
+    is not monotonic in the offset, and the number unbracketed."""
     need(cols, "time", "clk", "vsrc", "gate", *[b.replace("code", "db") for b in CODE_BITS])
     t = cols["time"]
     rises = crossings(t, cols["clk"], thr, rising=True)
@@ -209,19 +217,29 @@ def gate_window(cols, thr):
         groups.setdefault((code, x > 0), []).append((abs(x), g))
     if not groups:
         raise MeasureError("no conversion away from its code's level")
-    thresholds, nonmono = [], 0
+    thresholds, nonmono, unbracketed = [], 0, 0
     for key, pts in sorted(groups.items()):
         pts.sort()
+        if len(pts) < 2:
+            raise MeasureError(f"code {key[0]} {'above' if key[1] else 'below'}: one offset only")
         gates = [g for _, g in pts]
-        if gates[0] != 0 or gates[-1] != 1:
-            raise MeasureError(f"code {key[0]} {'above' if key[1] else 'below'}: GATE does not go from "
-                               f"closed to open over offsets {pts[0][0]:.2f}..{pts[-1][0]:.2f} LSB")
+        half = (pts[1][0] - pts[0][0]) / 2
+        if 1 not in gates:
+            # never open: the threshold lies beyond the sweep; half a step past its end bounds it
+            thresholds.append(pts[-1][0] + half)
+            unbracketed += 1
+            continue
         first_open = gates.index(1)
         if any(g == 0 for g in gates[first_open:]):
             nonmono += 1
-        thresholds.append((pts[first_open - 1][0] + pts[first_open][0]) / 2)
+        if first_open == 0:
+            # open from the first offset on: the threshold lies below the sweep
+            thresholds.append(pts[0][0] - half)
+            unbracketed += 1
+        else:
+            thresholds.append((pts[first_open - 1][0] + pts[first_open][0]) / 2)
     return {"lo_lsb": min(thresholds), "hi_lsb": max(thresholds), "nonmonotonic": nonmono,
-            "groups": len(groups)}
+            "unbracketed": unbracketed, "groups": len(groups)}
 
 
 def env_float(name):

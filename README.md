@@ -34,7 +34,45 @@ Cells (one block a file, hand-written SPICE): `cells/atilev_bias.spice`, `atilev
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (hand-written transistor netlists with estimated wire
+loads; no block is drawn yet, so nothing is from an extracted layout, and no figure is from the
+model, which is not built). Run: `signoff run signoff/atilev.toml` in a clean clone of commit
+8c44e84 (`.ci/run`, 2026-12-20), unless the row says otherwise. The rows, limits and corners are the
+specification's (`signoff/atilev.limits.toml`); "own" rows are this project's.
+
+| row | figure | limit | corners (result) | status |
+| --- | --- | --- | --- | --- |
+| ramp_error | worst \|code - ideal\| once tracked, 0.3 to 0.9 V over 128 us | <= 1 LSB | tt: 1 (126 of 137 tracked conversions one code below ideal, 11 equal) | met |
+| ramp_missing | codes never seen on that ramp | 0 | tt: 0 | met |
+| step_up | clocks to settle within 1 LSB, 0.4 to 0.8 V | <= 8 | tt 6, ss 6, ff 6 | met |
+| step_down | the same, 0.8 to 0.4 V | <= 8 | tt 6, ss 6, ff 6 | met |
+| step_idle | strobes while the input is within 1 LSB of the code | 0 | tt 0, ss 0, ff 0 | met |
+| ripple | worst \|code - ideal\|, 0.6 V, 30 mVpp at 100 kHz on VDD | <= 1 LSB | tt 0, ss 0, ff 0 (a) | met |
+| offset | VTC against DTC at mid-scale, 30 mismatch samples | mean +- 3 sigma within +-2 LSB | tt: mean -0.03, +3 sigma +1.08, -3 sigma -1.14 | met on the schematic; the extracted core is pending |
+| dnl | worst \|DNL\| of the 64 DTC start levels, 20 samples | <= 0.5 LSB | ss 0.046, ff 0.049 | met on the schematic; the extracted core is pending |
+| power | VDD + VREF + IS power, 20 kHz sine at -1 dBFS, with the logic | <= 50 uW | tt: POWER without the logic | pending: the logic's share is not measured |
+| power_dc (stretch) | DC-input power over the sine's | <= 0.5 | tt: POWER_DC without the logic | printed only |
+| gate_window_lo (own) | lowest input offset from V(code) where GATE opens | >= 1.0 LSB | tt 1.15, ss below 0.9 (b), ff 1.05 | pending: missed at ss |
+| gate_window_hi (own) | highest such offset | <= 1.5 LSB | tt 1.15, ss 1.35, ff 1.35 | met |
+| gate_window_monotonic (own) | sweeps where GATE closes again | 0 | tt 0, ss 0, ff 0 | met |
+| logic_reset | logic outputs unknown after reset (Icarus) | 0 | 0 | met |
+| sndr, sndr_stretch, agreement | model figures | >= 32 dB, >= 34 dB, <= 0.5 LSB | - | pending: the model is not built |
+| logic_bench | failures of the bench around the model | 0 | - | pending: needs the model |
+| flow_route, flow_setup, flow_hold | the logic through OpenROAD | 0, >= 0 ns, >= 0 ns | - | pending: the flow is not built |
+
+(a) The CI run's post script printed 1 at each corner: mid-scale, 0.6 V, is the edge between codes
+31 and 32, and the file's rounding put the input a picovolt below it. The measurement now keeps an
+input on a bin edge in the upper bin (tools/atilev_measure.py); the same waves then give 0.
+(b) In the CI run the gatewin bench's post script stopped at ss, as GATE never closed on one side;
+the measurement now prints a bound there, and `signoff sim signoff/atilev.toml gatewin --corner
+ss_1v71_0C` (schematic, after that change) gave the ss figures in the table. With VIN below V(code)
+(the DTC fires first) at codes 1 and 32, GATE was open at every offset down to 0.9 LSB, so the
+threshold lies below the sweep and 0.85 LSB is its bound (doc/notes/adc-gate-window-ss.md).
+The step bench's held residues (0.83 LSB) still left GATE closed there (step_idle = 0 at ss).
+
+Block figures from the own benches (levels, gate) at the three corners are in doc/blocks.rst; the
+ramp's code against its input is doc/ramp_codes.png. What is not met or not built is listed in
+`signoff/pending`, and CI prints it.
 
 ## Use
 

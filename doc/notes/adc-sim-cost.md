@@ -1,0 +1,17 @@
+# Whole ADC: the first cut of the time blocks made the ramp too slow to simulate
+
+**Seen.** The first whole-ADC runs (step bench, tt) took 40 to 60 s of CPU a conversion: 955
+MOSFETs, of which 408 in the Vernier and 148 in the time subtractor (delay stages of 13 FETs with
+hand-over logic and a shared source a line), and ~1300 time steps a conversion (~2800 with the
+tolerance the timing needs, doc/notes/adc-sim-tolerance.md). The 146 us ramp would have taken
+two to four hours, against CI's 120 minutes. The same first cut also decided differently from one
+conversion to the next (doc/notes/time-gate-alternates.md).
+
+**Cause.** Simulation time goes with the devices evaluated at each step times the steps; the
+delay lines' extra logic added both devices and switching events to every conversion.
+
+**Fix.** The second cut of the time blocks uses plain current-starved stages (5 FETs and a MIM
+each, its own NB source) and a 10-FET arbiter: 266 FETs in both blocks. Kit buffers on the logic's
+lines are buf_1, and the analog outputs enter the bridges directly (with their wire load). The
+step bench then ran 34.6 us in 15.5 minutes at tt (~27 s a conversion with chgtol = 1e-15, on a
+loaded machine).
