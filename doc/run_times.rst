@@ -2,8 +2,9 @@ Atilev run times
 ================
 
 Measured on this project's 8-core machine, one ngspice thread a run, in the CI run of commit
-8c44e84 (``.ci/run`` in a clean clone with an empty HOME, 2026-12-20). ``signoff run`` runs the
-benches in parallel, so the whole is set by the longest bench, the ramp.
+8c44e84 (``.ci/run`` in a clean clone with an empty HOME, 2026-12-20), which ended SIGNOFF FAIL
+on the gate-window rows at ss (measured since as pending). ``signoff run`` runs the benches in
+parallel, so the whole is set by the longest bench, the ramp, and then the planted faults.
 
 =============================================== ============== ===========================
 run                                             wall time      note
@@ -18,7 +19,7 @@ power, tt (74.5 us)                             > 30 min       stopped by signof
                                                                the bench now allows 90
 offset (30 samples) and dnl (2 x 20 samples)    minutes each   core alone
 all rows (spec check)                           4010 s         67 min
-whole CI (install, build, own tests, signoff    CI_TOTAL
+whole CI (install, build, own tests, signoff    85.4 min
 run with its planted faults)                                   the faults check alone: 18 min
 =============================================== ============== ===========================
 

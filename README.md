@@ -37,7 +37,9 @@ Cells (one block a file, hand-written SPICE): `cells/atilev_bias.spice`, `atilev
 Every figure below is from the schematic (hand-written transistor netlists with estimated wire
 loads; no block is drawn yet, so nothing is from an extracted layout, and no figure is from the
 model, which is not built). Run: `signoff run signoff/atilev.toml` in a clean clone of commit
-8c44e84 (`.ci/run`, 2026-12-20), unless the row says otherwise. The rows, limits and corners are the
+8c44e84 (`.ci/run`, 2026-12-20, 85 minutes), unless the row says otherwise. That run ended SIGNOFF
+FAIL, on the gate-window rows at ss only (footnote b), with both planted faults caught; the
+gate-window miss is listed in `signoff/pending` since. The rows, limits and corners are the
 specification's (`signoff/atilev.limits.toml`); "own" rows are this project's.
 
 | row | figure | limit | corners (result) | status |
