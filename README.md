@@ -52,8 +52,8 @@ specification's (`signoff/atilev.limits.toml`); "own" rows are this project's.
 | ripple | worst \|code - ideal\|, 0.6 V, 30 mVpp at 100 kHz on VDD | <= 1 LSB | tt 0, ss 0, ff 0 (a) | met |
 | offset | VTC against DTC at mid-scale, 30 mismatch samples | mean +- 3 sigma within +-2 LSB | tt: mean -0.03, +3 sigma +1.08, -3 sigma -1.14 | met on the schematic; the extracted core is pending |
 | dnl | worst \|DNL\| of the 64 DTC start levels, 20 samples | <= 0.5 LSB | ss 0.046, ff 0.049 | met on the schematic; the extracted core is pending |
-| power | VDD + VREF + IS power, 20 kHz sine at -1 dBFS, with the logic | <= 50 uW | tt: POWER without the logic | pending: the logic's share is not measured |
-| power_dc (stretch) | DC-input power over the sine's | <= 0.5 | tt: POWER_DC without the logic | printed only |
+| power | VDD + VREF + IS power, 20 kHz sine at -1 dBFS, with the logic | <= 50 uW | tt: 33.6 uW without the logic (c) | pending: the logic's share is not measured |
+| power_dc (stretch) | DC-input power over the sine's | <= 0.5 | tt: 0.94 without the logic (c) | printed only; not measured with the logic |
 | gate_window_lo (own) | lowest input offset from V(code) where GATE opens | >= 1.0 LSB | tt 1.15, ss below 0.9 (b), ff 1.05 | pending: missed at ss |
 | gate_window_hi (own) | highest such offset | <= 1.5 LSB | tt 1.15, ss 1.35, ff 1.35 | met |
 | gate_window_monotonic (own) | sweeps where GATE closes again | 0 | tt 0, ss 0, ff 0 | met |
@@ -71,6 +71,11 @@ ss_1v71_0C` (schematic, after that change) gave the ss figures in the table. Wit
 (the DTC fires first) at codes 1 and 32, GATE was open at every offset down to 0.9 LSB, so the
 threshold lies below the sweep and 0.85 LSB is its bound (doc/notes/adc-gate-window-ss.md).
 The step bench's held residues (0.83 LSB) still left GATE closed there (step_idle = 0 at ss).
+
+(c) From `signoff sim signoff/atilev.toml power --corner tt_1v80_27C` after the CI run (whose
+30-minute default limit stopped this bench): everything but the logic, which runs in d_cosim and
+draws nothing; the bench prints it as analog_uw and analog_dc_ratio. The tails, sources and bias
+run all the time, so a DC input saves only the time blocks' and drivers' share.
 
 Block figures from the own benches (levels, gate) at the three corners are in doc/blocks.rst; the
 ramp's code against its input is doc/ramp_codes.png. What is not met or not built is listed in
