@@ -29,6 +29,7 @@ import numpy as np
 LSB = 0.6 / 64
 VLOW = 0.3
 CODE_BITS = ["code5", "code4", "code3", "code2", "code1", "code0"]
+DB_BITS = ["db5", "db4", "db3", "db2", "db1", "db0"]
 
 
 class MeasureError(Exception):
@@ -103,6 +104,12 @@ def at(t, v, when):
     return np.interp(when, t, v)
 
 
+def word(cols, bits, when, thr):
+    """The binary word on the vectors bits (most significant first) at time when."""
+    t = cols["time"]
+    return sum(int(at(t, cols[b], when) > thr) << (len(bits) - 1 - i) for i, b in enumerate(bits))
+
+
 def conversions(cols, thr):
     """One record per judged conversion: sampling time, input, code, strobe and the code before it."""
     need(cols, "time", "clk", "vsrc", "rst", "strobe", *CODE_BITS)
@@ -120,8 +127,8 @@ def conversions(cols, thr):
         if at(t, cols["rst"], f[0]) > thr:
             continue
         # the code held while this conversion ran, and the one it produced
-        before = sum(int(at(t, cols[b], tr) > thr) << (5 - i) for i, b in enumerate(CODE_BITS))
-        code = sum(int(at(t, cols[b], tnext) > thr) << (5 - i) for i, b in enumerate(CODE_BITS))
+        before = word(cols, CODE_BITS, tr, thr)
+        code = word(cols, CODE_BITS, tnext, thr)
         out.append({
             "t": tr,
             "vin": float(at(t, cols["vsrc"], tr)),
@@ -200,7 +207,7 @@ def gate_window(cols, thr):
     lies outside the sweep and half a step beyond its end stands for it (counted as unbracketed).
     Returns the lowest and highest thresholds over the groups, the number of groups where GATE
     is not monotonic in the offset, and the number unbracketed."""
-    need(cols, "time", "clk", "vsrc", "gate", *[b.replace("code", "db") for b in CODE_BITS])
+    need(cols, "time", "clk", "vsrc", "gate", *DB_BITS)
     t = cols["time"]
     rises = crossings(t, cols["clk"], thr, rising=True)
     falls = crossings(t, cols["clk"], thr, rising=False)
@@ -209,7 +216,7 @@ def gate_window(cols, thr):
         f = falls[falls > tr]
         if len(f) == 0:
             break
-        code = sum(int(at(t, cols[b.replace("code", "db")], tr) > thr) << (5 - i) for i, b in enumerate(CODE_BITS))
+        code = word(cols, DB_BITS, tr, thr)
         x = (float(at(t, cols["vsrc"], tr)) - level(code)) / LSB
         if abs(x) < 0.5:
             continue  # a warm-up or settling conversion at the level itself
@@ -265,24 +272,24 @@ def main(argv):
         thr = env_float("SIGNOFF_VDD") / 2
         cols = read_waves(path)
         if kind == "gatewin":
-            for name, value in gate_window(cols, thr).items():
-                print(f"{name} = {value}")
-            return 0
-        convs = conversions(cols, thr)
-        figs = {}
-        if kind == "ramp":
-            figs = ramp_figures(convs)
-            with open(os.path.join(os.path.dirname(path), "codes.csv"), "w") as f:
-                f.write("t_us,vin_v,ideal,code,strobe\n")
-                for c in convs:
-                    f.write(f"{c['t']*1e6:.3f},{c['vin']:.6f},{ideal_code(c['vin'])},{c['code']},{c['strobe']}\n")
-        elif kind == "step":
-            t_up, t_down, t_end = step_times(cols)
-            figs["settle_up_clocks"] = settle_clocks(convs, t_up, t_down)
-            figs["settle_down_clocks"] = settle_clocks(convs, t_down, t_end)
-            figs["idle_strobes"] = idle_strobes(convs)
+            figs = gate_window(cols, thr)
         else:
-            figs["max_error_lsb"] = window_max_error(convs, cols["time"][-1] - window_s)
+            convs = conversions(cols, thr)
+            if kind == "ramp":
+                figs = ramp_figures(convs)
+                with open(os.path.join(os.path.dirname(path), "codes.csv"), "w") as f:
+                    f.write("t_us,vin_v,ideal,code,strobe\n")
+                    for c in convs:
+                        f.write(f"{c['t']*1e6:.3f},{c['vin']:.6f},{ideal_code(c['vin'])},{c['code']},{c['strobe']}\n")
+            elif kind == "step":
+                t_up, t_down, t_end = step_times(cols)
+                figs = {
+                    "settle_up_clocks": settle_clocks(convs, t_up, t_down),
+                    "settle_down_clocks": settle_clocks(convs, t_down, t_end),
+                    "idle_strobes": idle_strobes(convs),
+                }
+            else:
+                figs = {"max_error_lsb": window_max_error(convs, cols["time"][-1] - window_s)}
     except (MeasureError, ValueError) as e:
         print(f"atilev_measure {kind}: {e}", file=sys.stderr)
         return 1
