@@ -8,11 +8,6 @@
 * synchroniser, which raises ENS at the 4.5 us falling edge: the cycles at 3 and 4 us hold code
 * 32 with no conversion, and the first conversion runs at 5 us.
 
-* Simulator accuracy: the default charge tolerance (chgtol = 1e-14 C) leaves the comparators' and
-* delay cells' small nodes (a few fC) without step control, and conversions were mis-timed by up to
-* ~2 ns (0.6 LSB_t) against a reltol = 1e-4 reference; with chgtol = 1e-15 they agree to ~0.2 ns at
-* ~1.3x the CPU time (doc/notes/adc-sim-tolerance.md).
-.option chgtol=1e-15
 
 * input through 10 kOhm (the sensor's source resistance)
 RVIN vsrc vin 10k
