@@ -1,6 +1,7 @@
 // Reset test of atilev_logic in Icarus: every flop starts unknown (x), the data inputs are left
 // unknown too, and rst is held high for two falling clk edges with en high. After that, and over
-// eight more clocks with known inputs and rst low, every output bit must be 0 or 1.
+// fourteen more clocks with known inputs and rst low (through the bias wait and a few moves),
+// every output bit must be 0 or 1.
 // Prints `reset_unknowns = N` (output bits seen x or z at the checks) and the reset values found.
 `timescale 1ns / 1ps
 
@@ -45,14 +46,14 @@ module reset_tb;
     $display("after reset: code = %0d sign = %b strobe = %b ens = %b", code, sign, strobe, ens);
     // known inputs, rst low: gate off, then a few moves
     rst = 1'b0; sign_a = 1'b1; gate = 1'b0; therm = 7'b0000000;
-    for (k = 0; k < 8; k++) begin
+    for (k = 0; k < 14; k++) begin
       @(negedge clk);
       #10;
       unknowns = unknowns + count_unknown({code, sign, strobe, ens});
-      gate = (k >= 3);
+      gate = (k >= 9);
       therm = 7'b0000011;
     end
-    $display("after 8 clocks: code = %0d sign = %b strobe = %b ens = %b", code, sign, strobe, ens);
+    $display("after 14 clocks: code = %0d sign = %b strobe = %b ens = %b", code, sign, strobe, ens);
     $display("reset_wrong_values = %0d", wrong);
     $display("reset_unknowns = %0d", unknowns);
     $finish;

@@ -1,7 +1,8 @@
-// Self-check of atilev_logic against its rules (Atilev architecture, section 3), in Icarus:
-// 4000 clocks of seeded random rst, en, sign_a, gate and therm (bubbles included), each result
-// compared with a reference written from the rules, not from the RTL. Prints
-// `rule_failures = N` (clocks whose outputs differ) and `rule_clocks = N`.
+// Self-check of atilev_logic against its rules, in Icarus: 4000 clocks of seeded random rst, en,
+// sign_a, gate and therm (bubbles included), each result compared with a reference written from
+// the rules, not from the RTL. en drops one clock in 32, so the bias wait both completes and is cut
+// short. Prints `rule_failures = N` (clocks whose outputs differ), `rule_clocks = N` and
+// `rule_ens_clocks = N` (clocks with ens high, which must be most of them).
 `timescale 1ns / 1ps
 
 module rules_tb;
@@ -15,8 +16,9 @@ module rules_tb;
   wire        sign, strobe, ens;
 
   // reference state
-  integer r_code, r_sign, r_strobe, r_ens, r_meta;
-  integer ones, n, k, clocks, failures, seed;
+  integer r_code, r_sign, r_strobe, r_ens, r_meta, r_sync, r_wait;
+  localparam integer WAIT = 5;  // the bias wait: ens rises WAIT + 1 edges after en_sync
+  integer ones, n, k, clocks, failures, seed, ens_clocks;
 
   atilev_logic dut (.clk(clk), .rst(rst), .en(en), .sign_a(sign_a), .gate(gate), .therm(therm),
                     .code(code), .sign(sign), .strobe(strobe), .ens(ens));
@@ -27,13 +29,14 @@ module rules_tb;
     seed = 20261220;
     failures = 0;
     clocks = 0;
-    r_code = 32; r_sign = 0; r_strobe = 0; r_ens = 0; r_meta = 0;
+    r_code = 32; r_sign = 0; r_strobe = 0; r_ens = 0; r_meta = 0; r_sync = 0; r_wait = 0;
+    ens_clocks = 0;
     @(negedge clk); @(negedge clk);  // reset
     for (clocks = 0; clocks < 4000; clocks = clocks + 1) begin
       // new inputs in the low phase, 250 ns after the edge
       #250;
       rst    = ($random(seed) % 64) == 0;
-      en     = ($random(seed) % 16) != 0;
+      en     = ($random(seed) % 32) != 0;
       sign_a = $random(seed);
       gate   = $random(seed);
       // mostly thermometers of 0..7, sometimes any pattern (bubbles)
@@ -42,7 +45,7 @@ module rules_tb;
       @(negedge clk);
       // reference, from the rules, with the inputs seen at this edge
       if (rst) begin
-        r_code = 32; r_sign = 0; r_strobe = 0; r_ens = 0; r_meta = 0;
+        r_code = 32; r_sign = 0; r_strobe = 0; r_ens = 0; r_meta = 0; r_sync = 0; r_wait = 0;
       end else begin
         if (r_ens) begin
           ones = 0;
@@ -55,10 +58,16 @@ module rules_tb;
         end else begin
           r_strobe = 0;
         end
-        r_ens = r_meta;
+        // ens: WAIT clocks of en_sync, then on; off as soon as en_sync is low
+        if (!r_sync) begin
+          r_wait = 0; r_ens = 0;
+        end else if (r_wait != WAIT) r_wait = r_wait + 1;
+        else r_ens = 1;
+        r_sync = r_meta;
         r_meta = en;
       end
       #10;
+      ens_clocks = ens_clocks + r_ens;
       if (code !== r_code[5:0] || sign !== r_sign[0] || strobe !== r_strobe[0] || ens !== r_ens[0]) begin
         failures = failures + 1;
         if (failures <= 5)
@@ -67,6 +76,7 @@ module rules_tb;
       end
     end
     $display("rule_clocks = %0d", clocks);
+    $display("rule_ens_clocks = %0d", ens_clocks);
     $display("rule_failures = %0d", failures);
     $finish;
   end
