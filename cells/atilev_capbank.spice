@@ -1,28 +1,7 @@
-* atilev_capbank: the MIM array of both Atilev time converters (VTC and DTC).
-*
-* Ports: TOP_V TOP_D BP_V BP_O BP_R BP5 BP4 BP3 BP2 BP1 BP0 VSS
-*   TOP_V  the VTC's top plate (sampled input); BP_V its bottom plates (held at VSS by a driver).
-*   TOP_D  the DTC's top plate (reset to VSS, lifted to V_code by its bottom plates).
-*   BP_O   C_o's bottom plate (VREF while CHG); BP_R  C_r's (held at VSS by a driver of its own);
-*   BP5..BP0  the binary bank's bottom plates, 32, 16, 8, 4, 2, 1 units.
-*   VSS    the dummy ring of the drawn array (no device in this schematic).
-* Top plate = c0 (first terminal), bottom plate = c1.
-*
-* Unit Cu = sky130_fd_pr__cap_mim_m3_1 w=2 l=2: 2 fF/um^2 x (w+0.15)(l+0.15) = 9.245 fF at tt (kit model;
-* +21.6% at cap high, -18.7% at cap low). A fractional unit of f Cu is w = l = sqrt(4.6225 f) - 0.15 um.
-* C_T = VREF*Cu/LSB = 117.33 Cu per converter, counting the sampled-side parasitic C_s of the
-* top plate (switch junctions and the 2 fF top-plate wire estimate, in atilev_core; ~0.54 Cu = 5 fF taken):
-*   VTC: 116 units + a 0.79 Cu unit (w=l=1.761 um) = 116.79 Cu = C_T - C_s
-*   DTC: C_o = 32 units + a half unit (w=l=1.372 um, 4.63 fF at tt) = 32.5 Cu,
-*        bank 32+16+8+4+2+1 units, C_r = 21 units + a 0.29 Cu unit (w=l=1.012 um) = 21.29 Cu = C_T - 95.5 Cu - C_s.
-* Checked with the core's levels bench: codes 0, 32, 63 balance within 0.11 LSB of their bin centres at
-* tt, ss and ff with these sizes and atilev_core's C_s (Atilev architecture, section 5).
-* Every unit is a separate instance, so each draws its own mismatch (the kit model gives a unit
-* sigma of 0.47%/2.15 = 0.22%); the bank bits and C_o need it for DNL and offset, and the VTC and C_r
-* units are kept separate too so the converters' C_T mismatch is drawn unit by unit.
+* atilev_capbank: MIM array of both converters; top plate first
 
 .subckt atilev_capbank TOP_V TOP_D BP_V BP_O BP_R BP5 BP4 BP3 BP2 BP1 BP0 VSS
-* ---- VTC ----
+* ---- VTC: 116 units and a 0.79 Cu unit ----
 XV0 TOP_V BP_V sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XV1 TOP_V BP_V sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XV2 TOP_V BP_V sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -139,8 +118,8 @@ XV112 TOP_V BP_V sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XV113 TOP_V BP_V sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XV114 TOP_V BP_V sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XV115 TOP_V BP_V sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XVF TOP_V BP_V sky130_fd_pr__cap_mim_m3_1 w=1.761 l=1.761
-* ---- DTC: C_o (32.5 units) ----
+XVF TOP_V BP_V sky130_fd_pr__cap_mim_m3_1 w=1.76 l=1.76
+* ---- C_O: 32 units and a half unit ----
 XO0 TOP_D BP_O sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XO1 TOP_D BP_O sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XO2 TOP_D BP_O sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -173,8 +152,8 @@ XO28 TOP_D BP_O sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XO29 TOP_D BP_O sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XO30 TOP_D BP_O sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XO31 TOP_D BP_O sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XOH TOP_D BP_O sky130_fd_pr__cap_mim_m3_1 w=1.372 l=1.372
-* ---- bank bit 5 (32 units) ----
+XOH TOP_D BP_O sky130_fd_pr__cap_mim_m3_1 w=1.37 l=1.37
+* ---- BIT 5: 32 ----
 XB5_0 TOP_D BP5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XB5_1 TOP_D BP5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XB5_2 TOP_D BP5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -207,7 +186,7 @@ XB5_28 TOP_D BP5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XB5_29 TOP_D BP5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XB5_30 TOP_D BP5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XB5_31 TOP_D BP5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-* ---- bank bit 4 (16 units) ----
+* ---- BIT 4: 16 ----
 XB4_0 TOP_D BP4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XB4_1 TOP_D BP4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XB4_2 TOP_D BP4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -224,7 +203,7 @@ XB4_12 TOP_D BP4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XB4_13 TOP_D BP4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XB4_14 TOP_D BP4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XB4_15 TOP_D BP4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-* ---- bank bit 3 (8 units) ----
+* ---- BIT 3: 8 ----
 XB3_0 TOP_D BP3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XB3_1 TOP_D BP3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XB3_2 TOP_D BP3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -233,17 +212,17 @@ XB3_4 TOP_D BP3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XB3_5 TOP_D BP3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XB3_6 TOP_D BP3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XB3_7 TOP_D BP3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-* ---- bank bit 2 (4 units) ----
+* ---- BIT 2: 4 ----
 XB2_0 TOP_D BP2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XB2_1 TOP_D BP2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XB2_2 TOP_D BP2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XB2_3 TOP_D BP2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-* ---- bank bit 1 (2 units) ----
+* ---- BIT 1: 2 ----
 XB1_0 TOP_D BP1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XB1_1 TOP_D BP1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-* ---- bank bit 0 (1 units) ----
+* ---- BIT 0: 1 ----
 XB0_0 TOP_D BP0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-* ---- DTC: C_r ----
+* ---- C_R: 21 units and a 0.29 Cu unit ----
 XR0 TOP_D BP_R sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XR1 TOP_D BP_R sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XR2 TOP_D BP_R sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -265,5 +244,5 @@ XR17 TOP_D BP_R sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XR18 TOP_D BP_R sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XR19 TOP_D BP_R sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XR20 TOP_D BP_R sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XRF TOP_D BP_R sky130_fd_pr__cap_mim_m3_1 w=1.012 l=1.012
+XRF TOP_D BP_R sky130_fd_pr__cap_mim_m3_1 w=1.01 l=1.01
 .ends atilev_capbank
