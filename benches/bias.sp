@@ -1,12 +1,17 @@
-* atilev_bias: the lines and a charging-source copy (3 PU + 3 PUC) against its drain voltage
-* Prints the copy's current at 0.3 V and at VREF (1.1 V), its drain's compliance, and the unit's VSD.
+* atilev_bias bench: mirrored currents, compliance, line levels and start-up after EN
 VDD vdd 0 {vdd}
-* IS: 1 uA with 50 MOhm of source resistance
+
+* ---- REFERENCE ----
+* 1 uA with 50 MOhm of source resistance
 IIS vdd is 1u
 RIS vdd is 50meg
-VEN en 0 {vdd}
+* EN: high for the sweeps, rises at 2 us in the transient
+VEN ens 0 DC {vdd} PWL(0 0 2u 0 2.001u {vdd})
+REN ens en 1k
 X1 vdd 0 is en nb nc pb pc atilev_bias
-* a charging-source copy, as in the core: 3 units, 3 cascodes, drain at VX
+
+* ---- CHARGING SOURCES ----
+* VTC's copy, measured: 3 PU + 3 PUC, drain at VX
 XS1 s1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=13 ad=1.508 as=1.508 pd=10.98 ps=10.98
 XS2 s1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=13 ad=1.508 as=1.508 pd=10.98 ps=10.98
 XS3 s1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=13 ad=1.508 as=1.508 pd=10.98 ps=10.98
@@ -14,17 +19,55 @@ XC1 x pc s1 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.5 ad=1.508 as=1.508 pd=10.
 XC2 x pc s1 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.5 ad=1.508 as=1.508 pd=10.98 ps=10.98
 XC3 x pc s1 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.5 ad=1.508 as=1.508 pd=10.98 ps=10.98
 VX x 0 0.3
-* an NMOS unit copy
+* DTC's copy: the rest of PB's load
+XS4 s2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=13 ad=1.508 as=1.508 pd=10.98 ps=10.98
+XS5 s2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=13 ad=1.508 as=1.508 pd=10.98 ps=10.98
+XS6 s2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=13 ad=1.508 as=1.508 pd=10.98 ps=10.98
+XC4 x2 pc s2 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.5 ad=1.508 as=1.508 pd=10.98 ps=10.98 m=3
+VX2 x2 0 0.3
+
+* ---- NMOS UNITS ----
+* one unit and cascode, measured, drain at 0.9 V
 XN1 n1 nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN2 y nc n1 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 VY y 0 0.9
+* two comparators' units and cascodes, tails off (as while ENS is low)
+XLCU 0 nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5
+XLCC 0 nc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5
+* 26 delay cells' starved sources, idle in triode
+XLDC 0 nb 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=26
+
 .control
 set num_threads=1
+* ---- START-UP ----
+save i(VX) i(VY)
+tran 10n 22u 0 10n
+let ipb = i(VX)
+let inb = -i(VY)
+meas tran ipbf FIND ipb AT=22u
+meas tran inbf FIND inb AT=22u
+let epb = abs(ipb/ipbf - 1)
+let enb = abs(inb/inbf - 1)
+let tpb = -1
+let tnb = -1
+meas tran tpb WHEN epb=0.01 CROSS=LAST
+meas tran tnb WHEN enb=0.01 CROSS=LAST
+let spb = (tpb - 2u)*1e6
+let snb = (tnb - 2u)*1e6
+if (tpb lt 0) | (tnb lt 0) | (ipbf lt 1e-6) | (inbf lt 0.3e-6)
+  echo "error: the bias deck's start-up found no settling"
+else
+  echo "bias_settle_pb_us = $&spb"
+  echo "bias_settle_nb_us = $&snb"
+end
+* ---- SWEEP ----
+save all
 dc VX 0 1.7 0.005
 let ix = i(VX)
 meas dc ia FIND ix AT=0.3
 meas dc ib FIND ix AT=1.1
 let rel = ix/ia
+let vcomp = -1
 meas dc vcomp WHEN rel=0.99 CROSS=LAST
 let vsd = v(vdd)-v(s1)
 meas dc vsdu FIND vsd AT=1.1
@@ -33,11 +76,17 @@ meas dc inn FIND iy AT=0
 let i03 = ia*1e6
 let i11 = ib*1e6
 let inu = inn*1e6
-echo "bias_ia = $&i03"
-echo "bias_ib = $&i11"
-echo "bias_compliance_v = $&vcomp"
-echo "bias_vsd_unit_v = $&vsdu"
-echo "bias_i_nunit_ua = $&inu"
+let npr = inn/(ib/3)
+if (vcomp lt 0) | (ia lt 1e-6)
+  echo "error: the bias deck's sweep found no compliance"
+else
+  echo "bias_ia = $&i03"
+  echo "bias_ib = $&i11"
+  echo "bias_compliance_v = $&vcomp"
+  echo "bias_vsd_unit_v = $&vsdu"
+  echo "bias_i_nunit_ua = $&inu"
+  echo "bias_np_ratio = $&npr"
+end
 op
 echo "bias_nb_v = $&v(nb)"
 echo "bias_nc_v = $&v(nc)"

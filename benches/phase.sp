@@ -1,25 +1,26 @@
-* atilev_phase: non-overlap gaps, CHG's fall after CLK fall, energy a cycle, and the ENS-low state
-* CLK and ENS come through 1 kOhm with 1 ns edges; each output line carries ~60 fF, the first
-* estimate of its switch and driver gates in the core (Atilev architecture, section 3).
-* Cycle 2 (CLK rise 1.1 us, fall 1.6 us) is measured; ENS falls at 2.7 us (CLK low), so cycle 4
-* (CLK high 3.1..3.6 us) must leave PH_S = PH_R = CHGB = 1 and PH_SB = CHG = 0.
-* Gaps are taken at the pins at VDD/2, pessimistically: t_no_rise from the later of PH_S fall,
-* PH_SB rise and PH_R fall to the earlier of CHG rise and CHGB fall; t_no_fall likewise.
-* Prints t_no_rise_ns, t_no_fall_ns (targets 2..5), chg_fall_after_clk_ns (>= 5; the earlier of
-* CHG fall and CHGB rise after CLK fall at the cell's pin), phase_energy_pj (VDD energy over one
-* clock, loads included) and ens_low_ok (1 when the ENS-low state holds within 10% of the rails).
+* atilev_phase bench: non-overlap gaps, CHG's fall after CLK fall, energy and the ENS-low state
+* CLK and ENS through 1 kOhm with 1 ns edges; cycle 2 (CLK 1.1..1.6 us) is measured; ENS falls at
+* 2.7 us, so cycle 4 must hold PH_S = PH_R = CHGB = 1 and PH_SB = CHG = 0.
+* Gaps at the pins at VDD/2, from the later line of one side to the earlier of the other.
 VDD vdd 0 {vdd}
 VCLK clks 0 PULSE(0 {vdd} 100n 1n 1n 499n 1u)
 RCLK clks clk 1k
 VENS enss 0 PWL(0 {vdd} 2.7u {vdd} 2.701u 0)
 RENS enss ens 1k
 X1 vdd 0 clk ens ph_s ph_sb ph_r chg chgb atilev_phase
-* loads: switch gates and bottom-plate drivers in the core, first estimate
-CL1 ph_s 0 60f
-CL2 ph_sb 0 60f
-CL3 ph_r 0 60f
-CL4 chg 0 60f
-CL5 chgb 0 60f
+VREF vref 0 1.1
+* ---- CORE LOADS ----
+* switch and driver gates of both converters on each line
+CL1 ph_s 0 2f
+CL2 ph_sb 0 6f
+CL3 ph_r 0 2f
+CL4 chg 0 27f
+* cascode-gate switches on CHGB
+CL5 chgb 0 13f
+* C_o's 33 bottom-plate inverters on CHGB, into C_o
+XLN bpo chgb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=33
+XLP bpo chgb vref vref sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=33
+CLO bpo 0 305f
 .control
 set num_threads=1
 save clk ph_s ph_sb ph_r chg chgb i(VDD)
