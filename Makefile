@@ -6,6 +6,7 @@
 #                 writes build/ramp/ramp_codes.png (code against input)
 #   make test     what CI runs: builds, the own tests, `signoff run` on each configuration in
 #                 signoff/, and the pending list
+#   make crossings  each block's shortest bench at the crossings (outside CI, two runs at a time)
 #   make clean    removes what these targets built
 # No -march=native anywhere: gcc 12.2 miscompiles under it on some hosts.
 
@@ -14,7 +15,7 @@ BUILD   := build
 RTL_OUT := $(BUILD)/rtl
 RTL_SRC := rtl/atilev_cosim.v rtl/atilev_logic.sv
 
-.PHONY: all cosim logic ramp test pytest signoff clean
+.PHONY: all cosim logic ramp test pytest signoff clean crossings
 
 all: cosim logic
 
@@ -52,6 +53,10 @@ signoff: all
 	tools/signoff_all.sh $(CONFIGS)
 
 test: all pytest signoff
+
+# each block's shortest bench at the crossings, outside CI (crossings/atilev_crossings.toml)
+crossings:
+	crossings/run.sh
 
 clean:
 	rm -rf $(RTL_OUT) $(BUILD)/tests/logic
