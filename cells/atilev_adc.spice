@@ -1,37 +1,34 @@
-* atilev_adc: the whole Atilev ADC (top level; decks .include it, it is not a listed cell).
-*
-* Ports: VDD VSS VIN VREF IS CLK RST EN CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 SIGN STROBE
-*
-* Analog blocks are transistor-level cells; the decoder, accumulator and enable logic run through
-* d_cosim (rtl/atilev_logic.sv in the wrapper rtl/atilev_cosim.v, built by `make cosim`).
-* XSPICE bridges stand only at the digital boundary, with their delays set. Kit standard cells
-* (sky130_fd_sc_hd, transistor level) drive every analog input from the logic and every output
-* pin; the pins CLK, RST and EN enter the logic through kit buffers.
-* d_cosim's vectors: the first node of a bracketed list is the vector's most significant bit.
+* atilev_adc: the whole ADC; decks include it (the logic runs through d_cosim, rtl/atilev_cosim.v)
+* d_cosim vectors: the first node of a bracketed list is the most significant bit
 
 .subckt atilev_adc VDD VSS VIN VREF IS CLK RST EN CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 SIGN STROBE
 
-* ---- bias: enabled from the EN pin directly, so that its lines settle during the two clocks the
-* logic takes to synchronise EN before the first conversion ----
+* ---- BIAS ----
+* enabled from the EN pin directly: its lines settle during the logic's enable wait
 XBEN EN VSS VSS VDD VDD en_b sky130_fd_sc_hd__buf_1
 XBIAS VDD VSS IS en_b NB NC PB PC atilev_bias
 
-* ---- phases ----
+* ---- PHASES ----
 XPH VDD VSS CLK ENS PH_S PH_SB PH_R CHG CHGB atilev_phase
 
-* ---- the core: both time converters, their comparators and the capacitor bank ----
+* ---- CORE ----
 XCORE VDD VSS VIN VREF PH_S PH_SB PH_R CHG CHGB NB NC PB PC DB5 DB4 DB3 DB2 DB1 DB0 CMP_V CMP_D ENS
 + atilev_core
+* core to time subtractor, ~100 um each, drawn alike
+CWCV CMP_V VSS 10f $ * WIRE
+CWCD CMP_D VSS 10f $ * WIRE
+* enable to phases, core and time blocks, ~200 um
+CWEN ENS VSS 20f $ * WIRE
 
-* ---- time subtractor and Vernier converter ----
+* ---- TIME SUBTRACTOR AND VERNIER ----
 XTSUB VDD VSS CMP_V CMP_D NB PB ENS SIGN_A GATE TPV TNV NC atilev_tsub
 XVER VDD VSS TPV TNV NB PB TH7 TH6 TH5 TH4 TH3 TH2 TH1 NC atilev_vernier
 
-* ---- analog to logic: the bridges read the cells' own output nodes (each tcomp and the arbiter end
-* in an inverter); CLK and RST get a kit buffer, like any pin that enters logic ----
+* ---- ANALOG TO LOGIC ----
+* the bridges read the cells' own output inverters; CLK and RST enter through kit buffers
 XBCK CLK VSS VSS VDD VDD clk_b sky130_fd_sc_hd__clkbuf_1
 XBRS RST VSS VSS VDD VDD rst_b sky130_fd_sc_hd__buf_1
-* the load of a logic input and its short wire on each signal the bridges read: * WIRE
+* logic input and its short wire on each bridged signal: * WIRE
 CWSA SIGN_A VSS 3f
 CWGT GATE VSS 3f
 CWT7 TH7 VSS 3f
@@ -45,23 +42,30 @@ AIN [clk_b rst_b en_b SIGN_A GATE TH7 TH6 TH5 TH4 TH3 TH2 TH1]
 + [d_clk d_rst d_en d_sa d_gt d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1] atilev_to_logic
 .model atilev_to_logic adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p
 
-* ---- the logic ----
+* ---- LOGIC ----
 ALOGIC [d_clk d_rst d_en d_sa d_gt d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1]
 + [d_ens d_stb d_sgn d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] atilev_logic_model
 .model atilev_logic_model d_cosim simulation="$ROOT/build/rtl/atilev_cosim.so" delay=50p
 
-* ---- logic to analog: the bridge, then a kit buffer on each line ----
+* ---- LOGIC TO ANALOG ----
+* the bridge, then a kit buffer on each line
 AOUT [d_ens d_stb d_sgn d_c5 d_c4 d_c3 d_c2 d_c1 d_c0]
 + [ens_l stb_l sgn_l c5_l c4_l c3_l c2_l c1_l c0_l] atilev_from_logic
 .model atilev_from_logic dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p
 XBENS ens_l VSS VSS VDD VDD ENS sky130_fd_sc_hd__buf_1
-* the DTC's code bits
+* the DTC's code bits, ~100 um to the bank drivers
 XBD5 c5_l VSS VSS VDD VDD DB5 sky130_fd_sc_hd__buf_1
 XBD4 c4_l VSS VSS VDD VDD DB4 sky130_fd_sc_hd__buf_1
 XBD3 c3_l VSS VSS VDD VDD DB3 sky130_fd_sc_hd__buf_1
 XBD2 c2_l VSS VSS VDD VDD DB2 sky130_fd_sc_hd__buf_1
 XBD1 c1_l VSS VSS VDD VDD DB1 sky130_fd_sc_hd__buf_1
 XBD0 c0_l VSS VSS VDD VDD DB0 sky130_fd_sc_hd__buf_1
+CWD5 DB5 VSS 10f $ * WIRE
+CWD4 DB4 VSS 10f $ * WIRE
+CWD3 DB3 VSS 10f $ * WIRE
+CWD2 DB2 VSS 10f $ * WIRE
+CWD1 DB1 VSS 10f $ * WIRE
+CWD0 DB0 VSS 10f $ * WIRE
 * the output pins
 XBO5 c5_l VSS VSS VDD VDD CODE5 sky130_fd_sc_hd__buf_1
 XBO4 c4_l VSS VSS VDD VDD CODE4 sky130_fd_sc_hd__buf_1

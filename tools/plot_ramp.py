@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-"""Plot the ramp bench's codes against the input (codes.csv from tools/atilev_measure.py ramp).
+"""Plot the ramp bench's judged codes against the input (codes.csv from tools/atilev_pieces.py ramp).
 
     python3 tools/plot_ramp.py CODES_CSV PNG [TITLE]
 
-The ideal 6-bit transfer (Atilev specification, section 2) is drawn beside the codes.
+The ideal 6-bit transfer is drawn beside the codes.
 """
 import csv
 import sys
@@ -19,9 +19,9 @@ def main(argv):
         print(__doc__, file=sys.stderr)
         return 2
     with open(argv[1]) as f:
-        rows = list(csv.DictReader(f))
+        rows = [r for r in csv.DictReader(f) if r["judged"] == "1"]
     if not rows:
-        print(f"plot_ramp: no rows in {argv[1]}", file=sys.stderr)
+        print(f"plot_ramp: no judged rows in {argv[1]}", file=sys.stderr)
         return 1
     vin = [float(r["vin_v"]) for r in rows]
     code = [int(r["code"]) for r in rows]

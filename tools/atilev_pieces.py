@@ -1,0 +1,175 @@
+#!/usr/bin/env python3
+"""Runs a whole-ADC bench as pieces in parallel, one ngspice thread each, then prints its figures.
+
+    python3 tools/atilev_pieces.py ramp     (signoff's command bench ramp)
+    python3 tools/atilev_pieces.py power    (signoff's command bench power)
+
+Each piece is the bench's deck (benches/BENCH.sp) with its PIECE .param line set, entered from
+reset. Works in $SIGNOFF_DIR, one folder a piece, with $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+A piece that fails, or stops short of its end, fails the whole bench (exit 1).
+"""
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import atilev_measure as am  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# ---- ramp: 0.3 to 0.9 V over 128 us, 0.5 LSB a clock ----
+RAMP_K = 128          # ramp conversions after the first, one a us
+HOLD = 8              # clocks at the start level before the ramp
+T_A = 19.0            # us, first ramp conversion: 11 us (first conversion) + HOLD
+END_HOLD = 5          # clocks at 0.9 V after the ramp
+RAMP_SPANS = [(0, 33), (31, 65), (63, 97), (95, 128)]   # ramp conversions k of each piece
+
+
+def ramp_v(k):
+    return 0.3 + 0.6 * k / RAMP_K
+
+
+def ramp_pieces():
+    pieces = []
+    for i, (a, b) in enumerate(RAMP_SPANS):
+        t_b = T_A + (b - a)
+        t_end = t_b + (END_HOLD if b == RAMP_K else 0) + 1.6
+        pieces.append({"v_a": f"{ramp_v(a):.7f}", "t_a": f"{T_A}u", "v_b": f"{ramp_v(b):.7f}",
+                       "t_b": f"{t_b}u", "t_end": f"{t_end}u"})
+    return pieces
+
+
+# ---- power: the sine's two half periods and a DC input ----
+POWER_PIECES = [{"a_sin": 0.267}, {"a_sin": -0.267}, {"a_sin": 0}]
+
+
+KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                         "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+
+
+def kit_cells(text, netlist):
+    """The kit standard cells that text instantiates and the netlist does not define, from the kit."""
+    with open(netlist) as f:
+        defined = set(re.findall(r"^\.subckt\s+(\S+)", f.read(), re.M | re.I))
+    wanted = sorted(set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", text)) - defined)
+    if not wanted:
+        return ""
+    if not os.path.isfile(KIT_CELLS):
+        raise am.MeasureError(f"no kit cell library at {KIT_CELLS}")
+    with open(KIT_CELLS) as f:
+        kit = f.read()
+    out = []
+    for name in wanted:
+        m = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", kit, re.M | re.S | re.I)
+        if not m:
+            raise am.MeasureError(f"the kit has no cell {name}")
+        out.append(m.group(0))
+    return "\n".join(out)
+
+
+def piece_deck(bench, params, title):
+    """The bench's deck with its PIECE .param values set and its includes made absolute."""
+    path = os.path.join(ROOT, "benches", bench + ".sp")
+    with open(path) as f:
+        lines = f.read().splitlines()
+    out = [f"* {title}", f".include {os.environ['SIGNOFF_HEADER']}",
+           f".include {os.environ['SIGNOFF_NETLIST']}"]
+    set_params = False
+    for line in lines[1:]:
+        m = re.match(r"\.include\s+(\S+)", line, re.I)
+        if m:
+            inc = os.path.normpath(os.path.join(os.path.dirname(path), m.group(1)))
+            if not os.path.isfile(inc):
+                raise am.MeasureError(f"{path}: no file {inc}")
+            with open(inc) as f:
+                out.append(f.read().replace("$ROOT", ROOT))
+            continue
+        if re.match(r"\.param\s", line, re.I) and not set_params:
+            names = re.findall(r"(\w+)\s*=", line)
+            if sorted(names) != sorted(params):
+                raise am.MeasureError(f"{path}: PIECE .param names {names}, runner sets {sorted(params)}")
+            line = ".param " + " ".join(f"{k}={v}" for k, v in params.items())
+            set_params = True
+        out.append(line)
+    if not set_params:
+        raise am.MeasureError(f"{path}: no PIECE .param line")
+    body = "\n".join(out[3:])
+    out[3:3] = [kit_cells(body, os.environ["SIGNOFF_NETLIST"])]
+    return "\n".join(out) + "\n"
+
+
+def run_pieces(bench, pieces):
+    """Writes and runs every piece at once; returns their folders."""
+    base = os.environ.get("SIGNOFF_DIR")
+    if not base:
+        raise am.MeasureError("$SIGNOFF_DIR is not set")
+    procs = []
+    for i, params in enumerate(pieces, start=1):
+        d = os.path.join(base, f"piece{i}")
+        os.makedirs(d, exist_ok=True)
+        with open(os.path.join(d, "run.sp"), "w") as f:
+            f.write(piece_deck(bench, params, f"{bench} piece {i} of {len(pieces)}"))
+        log = open(os.path.join(d, "run.log"), "w")
+        procs.append((d, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=d, stdout=log,
+                                          stderr=subprocess.STDOUT), log))
+    failed = []
+    for d, p, log in procs:
+        if p.wait() != 0:
+            failed.append(d)
+        log.close()
+    if failed:
+        raise am.MeasureError("ngspice failed in " + ", ".join(failed))
+    return [d for d, _, _ in procs]
+
+
+def log_figure(d, name):
+    with open(os.path.join(d, "run.log")) as f:
+        found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", f.read(), re.M)
+    if len(found) != 1:
+        raise am.MeasureError(f"{d}/run.log: {len(found)} lines '{name} = ...'")
+    return float(found[0])
+
+
+def ramp(thr):
+    pieces = ramp_pieces()
+    dirs = run_pieces("ramp", pieces)
+    runs = []
+    for d, p in zip(dirs, pieces):
+        cols = am.read_waves(os.path.join(d, "waves.txt"))
+        t_end = float(p["t_end"].rstrip("u")) * 1e-6
+        if cols["time"][-1] < t_end - 1e-8:
+            raise am.MeasureError(f"{d}: waves end at {cols['time'][-1]:.4g} s, before {t_end:.4g} s")
+        runs.append((am.conversions(cols, thr), T_A * 1e-6))
+    figs, rows = am.ramp_pieces_figures(runs)
+    with open(os.path.join(os.environ["SIGNOFF_DIR"], "codes.csv"), "w") as f:
+        f.write("piece,t_us,vin_v,ideal,code,strobe,judged\n")
+        for r in rows:
+            f.write(f"{r['piece']},{r['t']*1e6:.3f},{r['vin']:.6f},{am.ideal_code(r['vin'])},"
+                    f"{r['code']},{r['strobe']},{int(r['judged'])}\n")
+    return figs
+
+
+def power(thr):
+    dirs = run_pieces("power", POWER_PIECES)
+    p_pos, p_neg, p_dc = (log_figure(d, "piece_power_w") for d in dirs)
+    return am.power_figures(p_pos, p_neg, p_dc)
+
+
+def main(argv):
+    benches = {"ramp": ramp, "power": power}
+    if len(argv) != 2 or argv[1] not in benches:
+        print(__doc__, file=sys.stderr)
+        return 2
+    try:
+        figs = benches[argv[1]](am.env_float("SIGNOFF_VDD") / 2)
+    except (am.MeasureError, ValueError, OSError) as e:
+        print(f"atilev_pieces {argv[1]}: {e}", file=sys.stderr)
+        return 1
+    for name, value in figs.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
