@@ -24,7 +24,7 @@ CLO bpo 0 305f
 .control
 set num_threads=1
 save clk ph_s ph_sb ph_r chg chgb i(VDD)
-tran 50p 3.7u 0 0.2n
+tran 0.2n 3.7u
 let vh = 0.5*vecmax(v(clk))
 * sentinels: a measure that finds nothing keeps the value it had, so start each at -1
 let ts1 = -1
