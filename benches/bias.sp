@@ -54,11 +54,13 @@ meas tran tpb WHEN epb=0.01 CROSS=LAST
 meas tran tnb WHEN enb=0.01 CROSS=LAST
 let spb = (tpb - 2u)*1e6
 let snb = (tnb - 2u)*1e6
+let sall = max(spb, snb)
 if (tpb lt 0) | (tnb lt 0) | (ipbf lt 1e-6) | (inbf lt 0.3e-6)
   echo "error: the bias deck's start-up found no settling"
 else
   echo "bias_settle_pb_us = $&spb"
   echo "bias_settle_nb_us = $&snb"
+  echo "bias_settle_us = $&sall"
 end
 * ---- SWEEP ----
 save all
