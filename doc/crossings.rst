@@ -27,10 +27,11 @@ x_ss_1v71_0C_rclow       ss      1.71 V  0 C    low              passives agains
 The bias and phase cells hold no MIM capacitor or resistor, so their figures at the two passive
 crossings equal those at ss_1v71_0C and ff_1v89_100C.
 
-bias (benches/bias.sp), commit adb52d4
+bias (benches/bias.sp), commit 0f2d09f
 --------------------------------------
 
-Rows: bias_compliance >= 1.12 V, bias_source_current 2.85 to 3.6 uA, bias_np_ratio 0.97 to 1.03.
+Rows: bias_compliance >= 1.12 V, bias_source_current 2.85 to 3.6 uA, bias_np_ratio 0.97 to 1.03,
+bias_settle (the later of the two settling times) <= 7 us.
 Settling is the time from EN's rise until the charging copy's current (PB) and an NMOS unit's
 (NB) stay within 1% of their final values, with the lines loaded by the other blocks' gates.
 
@@ -47,7 +48,7 @@ x_ss_1v71_0C_rclow       1.375 V      3.012 uA     1.0019     4.22 us     5.03 u
 
 Every row met at every crossing.
 
-phase (benches/phase.sp), commit adb52d4
+phase (benches/phase.sp), commit 0f2d09f
 ----------------------------------------
 
 Rows: t_no at both edges 2 to 5 ns, CHG's fall >= 5 ns after CLK's, the ENS-low state held.
@@ -60,7 +61,7 @@ ss_1v71_0C               4.309 ns   4.087 ns   14.14 ns     1.13 pJ   held
 x_ss_1v71_100C           4.677 ns   4.543 ns   15.21 ns     1.21 pJ   held
 x_ff_1v71_100C           3.485 ns   3.313 ns   12.10 ns     1.49 pJ   held
 x_ff_1v89_0C             2.360 ns   2.250 ns   8.24 ns      1.62 pJ   held
-x_ff_1v89_100C_rchigh    2.794 ns   2.569 ns   9.29 ns      2.02 pJ   held
+x_ff_1v89_100C_rchigh    2.794 ns   2.569 ns   9.29 ns      2.03 pJ   held
 x_ss_1v71_0C_rclow       4.309 ns   4.087 ns   14.14 ns     1.13 pJ   held
 ======================== ========== ========== ============ ========= =======
 
