@@ -7,8 +7,11 @@ reading of the plan and the specification added DR-9 and DR-10; nothing was simu
 finding when it was made. This table keeps each failing case, its severity, the fix, and the row,
 bench or run that covers it in this project now, or "not covered yet" with the reason.
 
-Views: "schematic" is the hand-written transistor netlist with estimated wire loads; no block is
-drawn yet, so nothing here comes from an extracted layout.
+The review of the first cut (whole ADC at three corners, schematic) added DR-11 to DR-15; each
+was worked through the landed circuit and its run costs before the fix.
+
+Views: "schematic" is the hand-written transistor netlist with estimated wire loads; "extracted"
+is the drawn core's netlist with its capacitances, simulated with the rest as schematic.
 
 .. list-table::
    :header-rows: 1
@@ -94,3 +97,50 @@ drawn yet, so nothing here comes from an extracted layout.
      - the core's schematic carries C_s ~0.54 Cu (0.46% of C_T: a 2 fF ``* WIRE`` top-plate load
        and the switch junctions) and sizes C_o and C_r with it; own bench ``levels`` at ss and ff.
        The extracted value is not known until the core is drawn (pending).
+   * - DR-11
+     - Enable start-up: PB carries ~5 pF of source gates slewed by 1 uA, so after EN the bias lines
+       settle in ~4-5 us at ss, while the logic ran its first conversion 1.5-2.5 us after EN; no
+       bench raised EN during a run.
+     - can break the first codes after every enable; untested
+     - The logic holds ENS low for five more clocks after its two-flop enable synchroniser, so
+       the first conversion starts 7.5 to 8.5 us after EN rises (rtl/atilev_logic.sv, WAIT).
+       Atilev has no feedback amplifier and no self-biased block: the bias is a mirror of IS.
+     - own rows startup_clocks and startup_wrong_moves on benches/startup.sp (EN rises at 5.3 us
+       from a transient with the bias off, input 0.75 V, three corners); the logic's reset test
+       and seeded rule check follow the wait
+   * - DR-12
+     - The ripple bench was nearly blind: its input, 0.6 V, is the 31/32 bin edge, so codes 31 to
+       33 all pass, and the reset code is mid-scale, so the loop never tracked under ripple.
+     - misleads
+     - The input reaches mid-scale by tracking from 0.55 V after reset; strobes are counted over
+       the same two judged ripple periods.
+     - row ripple and own row ripple_strobes (0 strobes) on benches/ripple.sp, three corners
+   * - DR-13
+     - Estimated wire loads were missing on the ramp nodes, the comparators' inner nodes, the
+       delay cells' X nodes and the arbiters; 1.5 fF on each X node lengthens g by ~11%.
+     - erodes margin; likely fails own rows once drawn
+     - Every routed node of a block that stays schematic carries an estimated load with its
+       route length (``* WIRE`` in the cells and at the top level); lc retuned with them; the
+       drawn core's own wires come from its extraction.
+     - own rows gate_window_lo, gate_window_hi, gate_window_monotonic and the gate and Vernier
+       block rows at three corners; own row on the levels bench of the extracted core
+   * - DR-14
+     - The gate was characterised apart from the comparators, and the decks used three
+       tolerance sets; the ss miss of gate_window_lo (0.85) came from a sweep that never
+       bracketed the threshold, integrated without the charge tolerance the timing needs.
+     - misleads; one own row missed
+     - One tolerance set for every transient, the configuration's [spice] options (KLU,
+       chgtol = 1e-15); the gate-window sweep brackets the threshold on both sides, and an
+       unbracketed sweep is an error; the comparator edges are saved.
+     - own rows gate_window_lo, gate_window_hi, gate_window_monotonic at three corners
+       (doc/notes/adc-gate-window-ss.md)
+   * - DR-15
+     - CI cost is the circuit, not a setting: ~600 MOSFETs with five internal nodes each, ~1500
+       accepted points a conversion; the continuous 128 us ramp took 67 minutes and CI 85.
+     - blocks every later landing
+     - KLU in every transient; the ramp runs as four overlapping pieces in parallel, each entered
+       from reset and held 8 clocks at its start level, judged from its third ramp conversion
+       (the first piece once tracked); the power bench runs the sine's two half periods and the
+       DC input as three pieces; step and ripple records cut; the bank-bit fault aims at a nominal
+       row at tt.
+     - doc/run_times.rst (each bench's wall and CPU time from the CI run)
