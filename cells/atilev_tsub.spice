@@ -1,44 +1,45 @@
-* atilev_tsub: the time subtractor (Atilev architecture, sections 3 and 5; design review DR-2).
-*
-* Ports: VDD VSS CMP_V CMP_D NB PB ENS SIGN_A GATE TPV TNV NC
-*   CMP_V, CMP_D  comparator outputs: low while CHG is low, rise at the ramps' crossings.
-*   SIGN_A  1 when CMP_V rose first (input above V_code).
-*   GATE    1 when the residue |T_V - T_D| exceeds g = 1.25 LSB_t.
-*   TPV, TNV  first and second edge, each delayed by the matched D (two stages, ~4 LSB_t), passed
-*           only when GATE = 1 and ENS = 1; low otherwise. They start the Vernier converter.
-*   NB      bias line (atilev_bias); every delay stage takes its own current from it.
-*   PB, NC  not used by this block (kept in the port list of the whole ADC).
-*
-* TP = CMP_V or CMP_D (first edge), TN = CMP_V and CMP_D (second edge), each two kit gates
-* (nor2 + inv, nand2 + inv), so both paths have one two-input gate and one inverter.
-* Gate: TP through one stage of g (lc = 2.37, set at tt in the gate bench) raced against TN in an
-* arbiter: GATE = tcomp(A = pg, B = TN) = 1 when T_P + g < T_N, i.e. residue > g.
-* Matched delays: TP and TN each through two stages of lc = 4.3 (~2 LSB_t each): D ~4 LSB_t exceeds
-* g + the arbiter's resolve time (~0.5 ns), so GATE has settled before either delayed edge reaches
-* the output gates, and TNV - TPV = T_N - T_P (both paths alike).
-* Loads: TP drives two stage inputs (XP1, XG), TN one stage input and one arbiter input (alike);
-* p1 and n1 one stage input each, p2 and n2 one nand3 input each.
-* FETs: 5 stages x 5 + kit gates 28 + 2 atilev_tcomp x 10 = 73.
+* atilev_tsub: time subtractor (sign arbiter, OR/NAND steering, 1.25 LSB_t gate, matched delay)
 
 .subckt atilev_tsub VDD VSS CMP_V CMP_D NB PB ENS SIGN_A GATE TPV TNV NC
-* sign arbiter straight on the comparator outputs
+* ---- INPUTS ----
+CWCV CMP_V VSS 2f $ * WIRE: fan-out to arbiter, nor2, nand2, ~20 um
+CWCD CMP_D VSS 2f $ * WIRE: the same, drawn alike
+* ---- SIGN ARBITER ----
+* straight on the comparator outputs: no gate delay between them
 XSG VDD VSS CMP_V CMP_D SIGN_A atilev_tcomp
-* first and second edge
+CWSA SIGN_A VSS 1f $ * WIRE: to the block edge, ~10 um
+* ---- STEERING ----
+* first edge: nor2 + inv; second edge: nand2 + inv, one gate and one inverter each
 XOR1 CMP_V CMP_D VSS VSS VDD VDD tpb sky130_fd_sc_hd__nor2_1
 XOR2 tpb VSS VSS VDD VDD tp sky130_fd_sc_hd__inv_1
 XAN1 CMP_V CMP_D VSS VSS VDD VDD tnb sky130_fd_sc_hd__nand2_1
 XAN2 tnb VSS VSS VDD VDD tn sky130_fd_sc_hd__inv_1
-* the gate stage and the gate arbiter
-XG VDD VSS tp pg NB atilev_dcell lc=2.37
+CWTPB tpb VSS 0.3f $ * WIRE: abutted cells
+CWTNB tnb VSS 0.3f $ * WIRE: abutted cells
+CWTP tp VSS 1.5f $ * WIRE: to the gate stage and the first delay stage, ~15 um
+CWTN tn VSS 1.5f $ * WIRE: to the gate arbiter and the first delay stage, ~15 um
+* ---- GATE ----
+* one stage of g = 1.25 LSB_t after TP, raced against TN
+XG VDD VSS tp pg NB atilev_dcell lc=2.12
+CWPG pg VSS 0.5f $ * WIRE: stage to arbiter, ~5 um
 XGT VDD VSS pg tn GATE atilev_tcomp
-* matched delays D, two stages each
+CWG GATE VSS 2f $ * WIRE: to both pass gates and the block edge, ~20 um
+* ---- MATCHED DELAY ----
+* two stages of ~2 LSB_t each: GATE settles before either edge is passed
 XP1 VDD VSS tp p1 NB atilev_dcell lc=4.3
 XP2 VDD VSS p1 p2 NB atilev_dcell lc=4.3
 XN1 VDD VSS tn n1 NB atilev_dcell lc=4.3
 XN2 VDD VSS n1 n2 NB atilev_dcell lc=4.3
-* pass to the Vernier only when GATE and ENS (nand3 + inv on both, matched)
+CWP1 p1 VSS 0.5f $ * WIRE: stage to stage, ~5 um
+CWP2 p2 VSS 0.5f $ * WIRE: stage to pass gate, ~5 um
+CWN1 n1 VSS 0.5f $ * WIRE: stage to stage, ~5 um
+CWN2 n2 VSS 0.5f $ * WIRE: stage to pass gate, ~5 um
+* ---- PASS ----
+* nand3 + inv on both edges, matched; open only while GATE and ENS
 XV1 p2 GATE ENS VSS VSS VDD VDD tpvb sky130_fd_sc_hd__nand3_1
 XV2 tpvb VSS VSS VDD VDD TPV sky130_fd_sc_hd__inv_1
 XW1 n2 GATE ENS VSS VSS VDD VDD tnvb sky130_fd_sc_hd__nand3_1
 XW2 tnvb VSS VSS VDD VDD TNV sky130_fd_sc_hd__inv_1
+CWTPVB tpvb VSS 0.3f $ * WIRE: abutted cells
+CWTNVB tnvb VSS 0.3f $ * WIRE: abutted cells
 .ends atilev_tsub

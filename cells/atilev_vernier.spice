@@ -1,45 +1,57 @@
-* atilev_vernier: the 3-bit Vernier time-to-digital converter (Atilev architecture, sections 4, 5).
-*
-* Ports: VDD VSS TPV TNV NB PB THERM7 THERM6 THERM5 THERM4 THERM3 THERM2 THERM1 NC
-*   TPV  leading edge (from atilev_tsub), TNV lagging edge, residue r = T(TNV) - T(TPV) >= 0.
-*   THERM[k] = 1 when r > k tau_f, k = 1..7 (tau_f = 1 LSB_t); all 0 while TPV, TNV are low.
-*   NB   bias line; every delay stage takes its own current from it (no shared source, no lead
-*        stages: a stage's delay does not depend on its place in the line).
-*   PB, NC  not used by this block (kept in the port list of the whole ADC).
-* Slow line: 7 Vernier stages of two atilev_dcell each (s1..s14, tau_s = 2 tau_f); fast line: 7
-* atilev_dcell (f1..f7). All 21 stages are the same cell (lc = 1.90, tau_f = 1 LSB_t at tt).
-* Tap k compares the slow line after 2k stages with the fast line after k:
-*   T_P + 2k tau_f < T_N + k tau_f  <=>  r > k tau_f.
-* Every stage output sees one stage input and one tcomp input, real or dummy (atilev_tload has the
-* input load of both). With equal stages the thresholds are k times one stage delay.
-* Done (all taps decided) at r = 0: 14 stages after TPV, ~15 LSB_t (~60 ns at ss).
-* FETs: 21 stages x 5 + 7 tcomp x 10 + 9 dummies x 2 = 193.
+* atilev_vernier: 3-bit Vernier converter, 7 fast and 7 two-stage slow cells, 7 time comparators
 
 .subckt atilev_vernier VDD VSS TPV TNV NB PB THERM7 THERM6 THERM5 THERM4 THERM3 THERM2 THERM1 NC
-* slow line
-XS1 VDD VSS TPV s1 NB atilev_dcell lc=1.90
-XS2 VDD VSS s1 s2 NB atilev_dcell lc=1.90
-XS3 VDD VSS s2 s3 NB atilev_dcell lc=1.90
-XS4 VDD VSS s3 s4 NB atilev_dcell lc=1.90
-XS5 VDD VSS s4 s5 NB atilev_dcell lc=1.90
-XS6 VDD VSS s5 s6 NB atilev_dcell lc=1.90
-XS7 VDD VSS s6 s7 NB atilev_dcell lc=1.90
-XS8 VDD VSS s7 s8 NB atilev_dcell lc=1.90
-XS9 VDD VSS s8 s9 NB atilev_dcell lc=1.90
-XS10 VDD VSS s9 s10 NB atilev_dcell lc=1.90
-XS11 VDD VSS s10 s11 NB atilev_dcell lc=1.90
-XS12 VDD VSS s11 s12 NB atilev_dcell lc=1.90
-XS13 VDD VSS s12 s13 NB atilev_dcell lc=1.90
-XS14 VDD VSS s13 s14 NB atilev_dcell lc=1.90
-* fast line
-XF1 VDD VSS TNV f1 NB atilev_dcell lc=1.90
-XF2 VDD VSS f1 f2 NB atilev_dcell lc=1.90
-XF3 VDD VSS f2 f3 NB atilev_dcell lc=1.90
-XF4 VDD VSS f3 f4 NB atilev_dcell lc=1.90
-XF5 VDD VSS f4 f5 NB atilev_dcell lc=1.90
-XF6 VDD VSS f5 f6 NB atilev_dcell lc=1.90
-XF7 VDD VSS f6 f7 NB atilev_dcell lc=1.90
-* time comparators: THERM[k] = 1 when the slow line's tap k still leads the fast line's
+* ---- INPUT LINES ----
+CWTPV TPV VSS 3f $ * WIRE: from the time subtractor's pass gates, ~30 um
+CWTNV TNV VSS 3f $ * WIRE: the same, drawn alike
+* ---- SLOW LINE ----
+* tau_s = 2 tau_f: two stages a tap, every stage the same cell
+XS1 VDD VSS TPV s1 NB atilev_dcell lc=1.48
+XS2 VDD VSS s1 s2 NB atilev_dcell lc=1.48
+XS3 VDD VSS s2 s3 NB atilev_dcell lc=1.48
+XS4 VDD VSS s3 s4 NB atilev_dcell lc=1.48
+XS5 VDD VSS s4 s5 NB atilev_dcell lc=1.48
+XS6 VDD VSS s5 s6 NB atilev_dcell lc=1.48
+XS7 VDD VSS s6 s7 NB atilev_dcell lc=1.48
+XS8 VDD VSS s7 s8 NB atilev_dcell lc=1.48
+XS9 VDD VSS s8 s9 NB atilev_dcell lc=1.48
+XS10 VDD VSS s9 s10 NB atilev_dcell lc=1.48
+XS11 VDD VSS s10 s11 NB atilev_dcell lc=1.48
+XS12 VDD VSS s11 s12 NB atilev_dcell lc=1.48
+XS13 VDD VSS s12 s13 NB atilev_dcell lc=1.48
+XS14 VDD VSS s13 s14 NB atilev_dcell lc=1.48
+* ---- FAST LINE ----
+XF1 VDD VSS TNV f1 NB atilev_dcell lc=1.48
+XF2 VDD VSS f1 f2 NB atilev_dcell lc=1.48
+XF3 VDD VSS f2 f3 NB atilev_dcell lc=1.48
+XF4 VDD VSS f3 f4 NB atilev_dcell lc=1.48
+XF5 VDD VSS f4 f5 NB atilev_dcell lc=1.48
+XF6 VDD VSS f5 f6 NB atilev_dcell lc=1.48
+XF7 VDD VSS f6 f7 NB atilev_dcell lc=1.48
+* ---- STAGE WIRES ----
+CWS1 s1 VSS 1.5f $ * WIRE: next stage and a comparator input, ~15 um
+CWS2 s2 VSS 1.5f $ * WIRE: next stage and a comparator input, ~15 um
+CWS3 s3 VSS 1.5f $ * WIRE: next stage and a comparator input, ~15 um
+CWS4 s4 VSS 1.5f $ * WIRE: next stage and a comparator input, ~15 um
+CWS5 s5 VSS 1.5f $ * WIRE: next stage and a comparator input, ~15 um
+CWS6 s6 VSS 1.5f $ * WIRE: next stage and a comparator input, ~15 um
+CWS7 s7 VSS 1.5f $ * WIRE: next stage and a comparator input, ~15 um
+CWS8 s8 VSS 1.5f $ * WIRE: next stage and a comparator input, ~15 um
+CWS9 s9 VSS 1.5f $ * WIRE: next stage and a comparator input, ~15 um
+CWS10 s10 VSS 1.5f $ * WIRE: next stage and a comparator input, ~15 um
+CWS11 s11 VSS 1.5f $ * WIRE: next stage and a comparator input, ~15 um
+CWS12 s12 VSS 1.5f $ * WIRE: next stage and a comparator input, ~15 um
+CWS13 s13 VSS 1.5f $ * WIRE: next stage and a comparator input, ~15 um
+CWS14 s14 VSS 1.5f $ * WIRE: next stage and a comparator input, ~15 um
+CWF1 f1 VSS 1.5f $ * WIRE: next stage and a comparator input, ~15 um
+CWF2 f2 VSS 1.5f $ * WIRE: next stage and a comparator input, ~15 um
+CWF3 f3 VSS 1.5f $ * WIRE: next stage and a comparator input, ~15 um
+CWF4 f4 VSS 1.5f $ * WIRE: next stage and a comparator input, ~15 um
+CWF5 f5 VSS 1.5f $ * WIRE: next stage and a comparator input, ~15 um
+CWF6 f6 VSS 1.5f $ * WIRE: next stage and a comparator input, ~15 um
+CWF7 f7 VSS 1.5f $ * WIRE: next stage and a comparator input, ~15 um
+* ---- TIME COMPARATORS ----
+* THERM[k] = 1 while slow tap 2k leads fast tap k, i.e. residue > k tau_f
 XT1 VDD VSS s2 f1 THERM1 atilev_tcomp
 XT2 VDD VSS s4 f2 THERM2 atilev_tcomp
 XT3 VDD VSS s6 f3 THERM3 atilev_tcomp
@@ -47,7 +59,15 @@ XT4 VDD VSS s8 f4 THERM4 atilev_tcomp
 XT5 VDD VSS s10 f5 THERM5 atilev_tcomp
 XT6 VDD VSS s12 f6 THERM6 atilev_tcomp
 XT7 VDD VSS s14 f7 THERM7 atilev_tcomp
-* dummies: the odd slow nodes get a tcomp input, the line ends a stage input
+CWT1 THERM1 VSS 1f $ * WIRE: to the block edge, ~10 um
+CWT2 THERM2 VSS 1f $ * WIRE: to the block edge, ~10 um
+CWT3 THERM3 VSS 1f $ * WIRE: to the block edge, ~10 um
+CWT4 THERM4 VSS 1f $ * WIRE: to the block edge, ~10 um
+CWT5 THERM5 VSS 1f $ * WIRE: to the block edge, ~10 um
+CWT6 THERM6 VSS 1f $ * WIRE: to the block edge, ~10 um
+CWT7 THERM7 VSS 1f $ * WIRE: to the block edge, ~10 um
+* ---- DUMMIES ----
+* odd slow taps and both line ends see a comparator input, as the rest
 XLS1 VDD VSS s1 atilev_tload
 XLS3 VDD VSS s3 atilev_tload
 XLS5 VDD VSS s5 atilev_tload

@@ -311,7 +311,7 @@ def sweep(code, sign, threshold, xs=(0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6)):
 def test_gate_window_known_answer():
     f = m.gate_window(gatewin_cols(sweep(32, 1, 1.25) + sweep(32, -1, 1.25)), VDD / 2)
     assert f["lo_lsb"] == pytest.approx(1.25) and f["hi_lsb"] == pytest.approx(1.25)
-    assert f["nonmonotonic"] == 0 and f["groups"] == 2
+    assert f["nonmonotonic"] == 0
 
 
 def test_gate_window_worst_in_both_orders():
@@ -335,11 +335,14 @@ def test_gate_window_counts_a_gate_that_closes_again():
     assert f["nonmonotonic"] == 1
 
 
-def test_gate_window_outside_the_sweep_is_bounded_and_counted():
-    # never open above the level, open everywhere below: half a step past each end of the sweep
-    f = m.gate_window(gatewin_cols(sweep(32, 1, 9.0) + sweep(32, -1, 0.5)), VDD / 2)
-    assert f["hi_lsb"] == pytest.approx(1.65) and f["lo_lsb"] == pytest.approx(0.85)
-    assert f["unbracketed"] == 2
+def test_gate_window_never_open_is_an_error():
+    with pytest.raises(m.MeasureError, match="never opened"):
+        m.gate_window(gatewin_cols(sweep(32, 1, 1.25) + sweep(32, -1, 9.0)), VDD / 2)
+
+
+def test_gate_window_open_from_the_first_offset_is_an_error():
+    with pytest.raises(m.MeasureError, match="already open"):
+        m.gate_window(gatewin_cols(sweep(32, 1, 0.5) + sweep(32, -1, 1.25)), VDD / 2)
 
 
 def test_gate_window_single_offset_is_an_error():
@@ -354,3 +357,54 @@ def test_gate_window_missing_gate_fails(tmp_path):
     write_waves(p, cols)
     rc, figs, err = run_cli("gatewin", str(p))
     assert rc == 1 and "gate" in err
+
+
+def gatewin_edges(cols, cmp_v_ns, cmp_d_ns):
+    """Edges beside gatewin_cols: CHG 5 ns after each CLK rise; each ramp crosses VREF and its
+    comparator rises at the given ns after CHG, ramps reset while CLK is low."""
+    t = cols["time"]
+    rises = m.crossings(t, cols["clk"], VDD / 2)
+    chg, rv, rd, cv, cd = (np.zeros_like(t) for _ in range(5))
+    for tr in rises:
+        t0 = tr + 5e-9
+        chg += square(t, t0, tr + 0.5e-6)
+        rv += np.clip((t - t0) / (cmp_v_ns * 1e-9), 0, 2) * square(t, t0, tr + 0.5e-6)
+        rd += np.clip((t - t0) / (cmp_d_ns * 1e-9), 0, 2) * square(t, t0, tr + 0.5e-6)
+        cv += square(t, t0 + cmp_v_ns * 1e-9, tr + 0.5e-6)
+        cd += square(t, t0 + cmp_d_ns * 1e-9, tr + 0.5e-6)
+    return {"time": t, "chg": chg * VDD, "vref": np.full_like(t, 1.0), "xc.ramp_v": rv,
+            "xc.ramp_d": rd, "cmpv": cv * VDD, "cmpd": cd * VDD}
+
+
+def test_gate_window_cli_known_answer_and_edges(tmp_path):
+    cols = gatewin_cols(sweep(32, 1, 1.15) + sweep(1, -1, 1.45))
+    write_waves(tmp_path / "waves.txt", cols)
+    write_waves(tmp_path / "edges.txt", gatewin_edges(cols, 100.0, 110.0))
+    rc, figs, err = run_cli("gatewin", str(tmp_path / "waves.txt"))
+    assert rc == 0, err
+    assert figs == {"lo_lsb": pytest.approx(1.15), "hi_lsb": pytest.approx(1.45), "nonmonotonic": 0}
+    rows = (tmp_path / "gatewin.csv").read_text().splitlines()
+    head = rows[0].split(",")
+    first = dict(zip(head, rows[1].split(",")))
+    assert len(rows) == 1 + 16 + 1
+    # on the waves' 5 ns grid an edge is placed within a step; differences are exact
+    assert float(first["cmp_v_ns"]) == pytest.approx(100.0, abs=5)
+    assert float(first["ramp_d_ns"]) - float(first["ramp_v_ns"]) == pytest.approx(10.0, abs=0.01)
+    assert float(first["residue_ns"]) == pytest.approx(10.0, abs=0.01)
+
+
+def test_gate_window_cli_garbled_line_fails(tmp_path):
+    cols = gatewin_cols(sweep(32, 1, 1.25))
+    write_waves(tmp_path / "waves.txt", cols)
+    write_waves(tmp_path / "edges.txt", gatewin_edges(cols, 100.0, 104.0))
+    lines = (tmp_path / "waves.txt").read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    (tmp_path / "waves.txt").write_text("\n".join(lines) + "\n")
+    rc, figs, err = run_cli("gatewin", str(tmp_path / "waves.txt"))
+    assert rc == 1 and "not a number" in err and not figs
+
+
+def test_gate_window_cli_missing_edges_fails(tmp_path):
+    write_waves(tmp_path / "waves.txt", gatewin_cols(sweep(32, 1, 1.25)))
+    rc, figs, err = run_cli("gatewin", str(tmp_path / "waves.txt"))
+    assert rc == 1 and "edges.txt" in err and not figs

@@ -7,7 +7,8 @@ runs this file as its post script:
     python3 tools/atilev_measure.py ramp [WAVES]
     python3 tools/atilev_measure.py step [WAVES]      (steps found where the input crosses 0.6 V)
     python3 tools/atilev_measure.py ripple US [WAVES] (judged over the record's last US microseconds)
-    python3 tools/atilev_measure.py gatewin [WAVES]   (core and time subtractor: where GATE opens)
+    python3 tools/atilev_measure.py gatewin [WAVES]   (core and time subtractor: where GATE opens;
+                                                       reads edges.txt beside WAVES, writes gatewin.csv)
 
 WAVES defaults to $SIGNOFF_DIR/waves.txt; the logic threshold is $SIGNOFF_VDD / 2. The figures
 are printed as `name = number`. Anything missing, garbled or never found is an error (exit 1),
@@ -197,56 +198,87 @@ def step_times(cols):
 
 
 def gate_window(cols, thr):
-    """Where GATE opens, in LSB of input from the level of the code held (design review DR-9).
+    """Where GATE opens, in LSB of input from the level of the code held.
 
     Each conversion k: the code held is the bench's DB bits and the input is vsrc, both at CLK's
     k-th rising edge; GATE is read at the falling edge that ends it. Conversions are grouped by
     code and by the sign of VIN - V(code); within a group, sorted by |VIN - V(code)| in LSB, GATE
     should go from closed to open once. The group's threshold is the midpoint between the last
-    closed and the first open offset; where GATE is open at every offset, or at none, the threshold
-    lies outside the sweep and half a step beyond its end stands for it (counted as unbracketed).
-    Returns the lowest and highest thresholds over the groups, the number of groups where GATE
-    is not monotonic in the offset, and the number unbracketed."""
+    closed and the first open offset. A group whose sweep does not hold both a closed and an open
+    offset has its threshold outside the sweep, which is an error, not a bound.
+    Returns the lowest and highest thresholds over the groups and the number of groups where GATE
+    closes again at a larger offset."""
     need(cols, "time", "clk", "vsrc", "gate", *DB_BITS)
+    groups = {}
+    for r in gate_conversions(cols, thr):
+        if abs(r["x"]) < 0.5:
+            continue  # a warm-up conversion at the level itself
+        groups.setdefault((r["code"], r["x"] > 0), []).append((abs(r["x"]), r["gate"]))
+    if not groups:
+        raise MeasureError("no conversion away from its code's level")
+    thresholds, nonmono = [], 0
+    for key, pts in sorted(groups.items()):
+        side = f"code {key[0]} {'above' if key[1] else 'below'} its level"
+        pts.sort()
+        if len(pts) < 2:
+            raise MeasureError(f"{side}: one offset only")
+        gates = [g for _, g in pts]
+        if 1 not in gates:
+            raise MeasureError(f"{side}: GATE never opened up to {pts[-1][0]:.3f} LSB (unbracketed)")
+        first_open = gates.index(1)
+        if first_open == 0:
+            raise MeasureError(f"{side}: GATE already open at {pts[0][0]:.3f} LSB (unbracketed)")
+        if any(g == 0 for g in gates[first_open:]):
+            nonmono += 1
+        thresholds.append((pts[first_open - 1][0] + pts[first_open][0]) / 2)
+    return {"lo_lsb": min(thresholds), "hi_lsb": max(thresholds), "nonmonotonic": nonmono}
+
+
+def gate_conversions(cols, thr):
+    """Per conversion: CLK rise, code held, offset x in LSB, and GATE at the falling edge after."""
     t = cols["time"]
     rises = crossings(t, cols["clk"], thr, rising=True)
     falls = crossings(t, cols["clk"], thr, rising=False)
-    groups = {}
+    out = []
     for tr in rises:
         f = falls[falls > tr]
         if len(f) == 0:
             break
         code = word(cols, DB_BITS, tr, thr)
         x = (float(at(t, cols["vsrc"], tr)) - level(code)) / LSB
-        if abs(x) < 0.5:
-            continue  # a warm-up or settling conversion at the level itself
-        g = int(at(t, cols["gate"], f[0]) > thr)
-        groups.setdefault((code, x > 0), []).append((abs(x), g))
-    if not groups:
-        raise MeasureError("no conversion away from its code's level")
-    thresholds, nonmono, unbracketed = [], 0, 0
-    for key, pts in sorted(groups.items()):
-        pts.sort()
-        if len(pts) < 2:
-            raise MeasureError(f"code {key[0]} {'above' if key[1] else 'below'}: one offset only")
-        gates = [g for _, g in pts]
-        half = (pts[1][0] - pts[0][0]) / 2
-        if 1 not in gates:
-            # never open: the threshold lies beyond the sweep; half a step past its end bounds it
-            thresholds.append(pts[-1][0] + half)
-            unbracketed += 1
-            continue
-        first_open = gates.index(1)
-        if any(g == 0 for g in gates[first_open:]):
-            nonmono += 1
-        if first_open == 0:
-            # open from the first offset on: the threshold lies below the sweep
-            thresholds.append(pts[0][0] - half)
-            unbracketed += 1
-        else:
-            thresholds.append((pts[first_open - 1][0] + pts[first_open][0]) / 2)
-    return {"lo_lsb": min(thresholds), "hi_lsb": max(thresholds), "nonmonotonic": nonmono,
-            "unbracketed": unbracketed, "groups": len(groups)}
+        out.append({"t": tr, "code": code, "x": x, "gate": int(at(t, cols["gate"], f[0]) > thr)})
+    if not out:
+        raise MeasureError("no whole conversion in the record")
+    return out
+
+
+def gate_edges(convs, edges, thr):
+    """Adds to each conversion, in ns after CHG rises, the ramps' crossings of VREF and the
+    comparators' rising edges (the first of each within the conversion; nan where none)."""
+    need(edges, "time", "chg", "vref", "xc.ramp_v", "xc.ramp_d", "cmpv", "cmpd")
+    t = edges["time"]
+    chg = crossings(t, edges["chg"], thr, rising=True)
+    ref = edges["vref"]
+    ev = {"ramp_v": crossings(t, edges["xc.ramp_v"] - ref, 0.0), "ramp_d": crossings(t, edges["xc.ramp_d"] - ref, 0.0),
+          "cmp_v": crossings(t, edges["cmpv"], thr), "cmp_d": crossings(t, edges["cmpd"], thr)}
+    for c in convs:
+        c0 = chg[(chg > c["t"]) & (chg < c["t"] + 0.5e-6)]
+        if len(c0) != 1:
+            raise MeasureError(f"conversion at {c['t']:.4g} s: {len(c0)} CHG rises")
+        for name, times in ev.items():
+            w = times[(times > c0[0]) & (times < c["t"] + 1e-6)]
+            c[name + "_ns"] = (w[0] - c0[0]) * 1e9 if len(w) else float("nan")
+        c["residue_ns"] = c["cmp_d_ns"] - c["cmp_v_ns"]
+    return convs
+
+
+def write_gate_edges(path, convs):
+    keys = ["t", "code", "x", "gate", "ramp_v_ns", "ramp_d_ns", "cmp_v_ns", "cmp_d_ns", "residue_ns"]
+    with open(path, "w") as f:
+        f.write(",".join(k if k != "t" else "t_us" for k in keys) + "\n")
+        for c in convs:
+            vals = [c["t"] * 1e6, c["code"], c["x"], c["gate"]] + [c[k] for k in keys[4:]]
+            f.write(",".join(f"{v:.4f}" if isinstance(v, float) else str(v) for v in vals) + "\n")
 
 
 def env_float(name):
@@ -272,6 +304,10 @@ def main(argv):
         thr = env_float("SIGNOFF_VDD") / 2
         cols = read_waves(path)
         if kind == "gatewin":
+            # the conversions' edges first, so that a failed figure can be diagnosed
+            edges = read_waves(os.path.join(os.path.dirname(path), "edges.txt"))
+            convs = gate_edges(gate_conversions(cols, thr), edges, thr)
+            write_gate_edges(os.path.join(os.path.dirname(path), "gatewin.csv"), convs)
             figs = gate_window(cols, thr)
         else:
             convs = conversions(cols, thr)

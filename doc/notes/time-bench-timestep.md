@@ -8,8 +8,11 @@ move a Vernier threshold by 0.1 LSB_t. A fixed maximum step of 0.05 ns removed i
 
 ## Cause
 The timed node falls as a straight ramp, which the local-truncation-error control crosses in
-steps near 1 ns; the output inverter's trip then falls somewhere inside one step.
+steps near 1 ns; the output inverter's trip then falls somewhere inside one step. The charge
+tolerance (default 1e-14 C) let the step grow on nodes that hold a few fC.
 
 ## Fix
-`option trtol=1` (default 7) in the benches' control sections: the scatter dropped to 4.2/4.3 ns
-alternating (+-0.05 ns), at no visible cost in run time (a 2-conversion Vernier run: 1 m 15 s).
+First `option trtol=1` in each bench (scatter +-0.05 ns). Since then every bench runs under the
+configuration's one tolerance set (`klu chgtol=1e-15`) with no option line of its own: the vernier
+bench at tt (schematic, before the wire loads) read thresholds 0.998, 1.992, 2.999, 4.016, 5.014,
+6.007, 6.911 LSB_t from the lines' edges, smooth along both lines.
