@@ -149,6 +149,120 @@ def test_ramp_missing_codes_counted():
     assert f["missing_codes"] == 2
 
 
+def piece(k0, k1, t_a_us=8, lead=None, offsets=None):
+    """A ramp piece: conversions hold ramp level k0 until t_a, then ramp conversions k0..k1
+    (0.5 LSB a clock), read by an ideal quantiser; lead[k] replaces the first codes (entering),
+    offsets[j] adds to the code of ramp conversion j (0 is the first)."""
+    v = lambda k: 0.3 + 0.6 * k / 128
+    vin = lambda t: v(k0 + max(0.0, t * 1e6 - t_a_us)) if t * 1e6 < t_a_us + (k1 - k0) else v(k1)
+    n = t_a_us + (k1 - k0) + 1
+    codes = [m.ideal_code(vin(k * 1e-6 + 1e-9)) for k in range(n)]
+    for k, c in (lead or {}).items():
+        codes[k] = c
+    for j, d in (offsets or {}).items():
+        codes[t_a_us + j] += d
+    return (m.conversions(make_cols(vin, codes), VDD / 2), t_a_us * 1e-6)
+
+
+def test_ramp_pieces_ideal_known_answer():
+    runs = [piece(0, 33), piece(31, 65), piece(63, 97), piece(95, 128)]
+    f, rows = m.ramp_pieces_figures(runs)
+    assert f["max_error_lsb"] == 0 and f["missing_codes"] == 0
+    # piece 1: 8 holds + 34 ramp conversions once tracked; then 35 - 2, 35 - 2, 34 - 2
+    assert f["judged_conversions"] == 42 + 33 + 33 + 32
+    assert sum(r["judged"] for r in rows) == f["judged_conversions"]
+
+
+def test_ramp_pieces_error_worst_in_both_orders_and_entry_not_judged():
+    base = [piece(0, 33), piece(31, 65), piece(63, 97), piece(95, 128)]
+    a = list(base); a[1] = piece(31, 65, offsets={5: 2}); a[3] = piece(95, 128, offsets={9: -1})
+    b = list(base); b[1] = piece(31, 65, offsets={5: -1}); b[3] = piece(95, 128, offsets={9: 2})
+    assert m.ramp_pieces_figures(a)[0]["max_error_lsb"] == 2
+    assert m.ramp_pieces_figures(b)[0]["max_error_lsb"] == 2
+    # a piece's first two ramp conversions and its lead-in are not judged
+    c = list(base); c[2] = piece(63, 97, lead={0: 20, 1: 9}, offsets={0: 3, 1: -3})
+    assert m.ramp_pieces_figures(c)[0]["max_error_lsb"] == 0
+    # the third is
+    d = list(base); d[2] = piece(63, 97, offsets={2: 3})
+    assert m.ramp_pieces_figures(d)[0]["max_error_lsb"] == 3
+
+
+def test_ramp_pieces_first_piece_judged_once_tracked():
+    runs = [piece(0, 33, lead={0: 25, 1: 18, 2: 2}), piece(31, 65), piece(63, 97), piece(95, 128)]
+    f, _ = m.ramp_pieces_figures(runs)
+    assert f["max_error_lsb"] == 0 and f["tracked_from_us"] == pytest.approx(3, abs=0.005)
+
+
+def test_ramp_pieces_code_only_in_a_lead_in_is_missing():
+    # the second piece's ramp never leaves its start bin's neighbour: codes 40.. come only from lead-ins
+    runs = [piece(0, 33), piece(31, 65), piece(63, 97, lead={0: 40, 1: 41}), piece(95, 128)]
+    assert m.ramp_pieces_figures(runs)[0]["missing_codes"] == 0
+    runs = [piece(0, 33), piece(31, 40), piece(63, 97, lead={0: 22, 1: 23, 2: 24}), piece(95, 128)]
+    f, _ = m.ramp_pieces_figures(runs)
+    # ramp codes 20..31 (k 41..62) are covered by no piece's ramp
+    missing = set(range(64)) - {m.ideal_code(0.3 + 0.6 * k / 128) for k in
+                                list(range(0, 41)) + list(range(63, 129))}
+    assert f["missing_codes"] == len(missing) > 0
+
+
+def test_ramp_pieces_short_piece_is_an_error():
+    convs, t_a = piece(0, 33)
+    with pytest.raises(m.MeasureError):
+        m.ramp_pieces_figures([(convs, t_a + 40e-6)])
+    with pytest.raises(m.MeasureError):
+        m.ramp_pieces_figures([])
+
+
+# ---- power ----
+
+def test_power_figures_known_answer():
+    f = m.power_figures(40e-6, 30e-6, 21e-6)
+    assert f["analog_uw"] == pytest.approx(35.0) and f["analog_dc_ratio"] == pytest.approx(0.6)
+
+
+def test_power_figures_garbled_fails():
+    for bad in ((-40e-6, 30e-6, 21e-6), (40e-6, float("nan"), 21e-6), (40e-6, 30e-6, 0.0)):
+        with pytest.raises(m.MeasureError):
+            m.power_figures(*bad)
+
+
+# ---- start-up ----
+
+def startup_cols(codes, t_en=3.3e-6, vin=0.75):
+    cols = make_cols(lambda t: vin, codes)
+    cols["en"] = square(cols["time"], t_en, 1.0) * VDD
+    return cols
+
+
+def test_startup_known_answer():
+    ideal = m.ideal_code(0.75)
+    # held at 32 until the conversion at 8 us (clock 5 after EN at 3.3 us), then 39, 46, 48
+    codes = [32] * 8 + [39, 46, ideal, ideal, ideal, ideal]
+    f = m.startup_figures(startup_cols(codes), VDD / 2)
+    assert f["settle_clocks"] == 7 and f["wrong_moves"] == 0
+
+
+def test_startup_wrong_moves_either_direction():
+    ideal = m.ideal_code(0.75)
+    # down while the input is above, and up past the ideal code inside the band: both count
+    codes = [32] * 8 + [25, 32, 39, 46, ideal, ideal + 1, ideal - 1, ideal]
+    f = m.startup_figures(startup_cols(codes), VDD / 2)
+    assert f["wrong_moves"] == 2
+    codes = [32] * 8 + [39, 46, ideal, ideal + 3, ideal, ideal, ideal, ideal]
+    assert m.startup_figures(startup_cols(codes), VDD / 2)["wrong_moves"] == 1
+
+
+def test_startup_needs_one_en_rise():
+    cols = startup_cols([32] * 12)
+    del cols["en"]
+    with pytest.raises(m.MeasureError):
+        m.startup_figures(cols, VDD / 2)
+    cols = startup_cols([32] * 12)
+    cols["en"] = (square(cols["time"], 1.3e-6, 2.3e-6) + square(cols["time"], 3.3e-6, 1.0)) * VDD
+    with pytest.raises(m.MeasureError):
+        m.startup_figures(cols, VDD / 2)
+
+
 # ---- step ----
 
 def step_cols(codes):
@@ -211,25 +325,32 @@ def test_window_error_in_both_orders_and_window_start():
 
 # ---- the command and bad input ----
 
-def test_cli_ramp_known_answer(tmp_path):
+def test_cli_ripple_known_answer(tmp_path):
+    # the window holds conversions 120..139: one 2 LSB off, two strobes; an earlier miss is outside
     p = tmp_path / "waves.txt"
-    write_waves(p, ramp_cols({30: 2}))
-    rc, figs, err = run_cli("ramp", str(p))
+    cols = ramp_cols({100: 5, 130: 2})
+    stb = np.zeros_like(cols["time"])
+    stb[(cols["time"] > 125.6e-6) & (cols["time"] < 126.5e-6)] = VDD
+    stb[(cols["time"] > 135.6e-6) & (cols["time"] < 136.5e-6)] = VDD
+    stb[(cols["time"] > 90.6e-6) & (cols["time"] < 91.5e-6)] = VDD
+    cols["strobe"] = stb
+    write_waves(p, cols)
+    rc, figs, err = run_cli("ripple", "20", str(p))
     assert rc == 0, err
-    assert figs["max_error_lsb"] == 2 and figs["missing_codes"] == 0
-    assert (tmp_path / "codes.csv").read_text().count("\n") == 141
+    assert figs["max_error_lsb"] == 2 and figs["settled_strobes"] == 2
 
 
 def test_cli_threshold_follows_vdd(tmp_path):
     # at a supply of 4 V the 1.8 V-high bits read as 0 (threshold 2 V): a wrong threshold shows
     p = tmp_path / "waves.txt"
     write_waves(p, ramp_cols())
-    rc, figs, err = run_cli("ramp", str(p), vdd=4.0)
-    assert rc == 1
+    assert run_cli("ripple", "20", str(p))[1]["max_error_lsb"] == 0
+    rc, figs, err = run_cli("ripple", "20", str(p), vdd=4.0)
+    assert rc == 1 and "clock" in err
 
 
 def test_cli_missing_file_fails(tmp_path):
-    rc, figs, err = run_cli("ramp", str(tmp_path / "none.txt"))
+    rc, figs, err = run_cli("ripple", "20", str(tmp_path / "none.txt"))
     assert rc == 1 and not figs and "no waves file" in err
 
 
@@ -239,7 +360,7 @@ def test_cli_garbled_line_fails(tmp_path):
     lines = p.read_text().splitlines()
     lines[100] = lines[100].replace("e", "x", 1)
     p.write_text("\n".join(lines) + "\n")
-    rc, figs, err = run_cli("ramp", str(p))
+    rc, figs, err = run_cli("ripple", "20", str(p))
     assert rc == 1 and not figs
 
 
@@ -248,7 +369,7 @@ def test_cli_short_row_fails(tmp_path):
     write_waves(p, ramp_cols())
     with open(p, "a") as f:
         f.write("1e-3 0.5\n")
-    rc, figs, err = run_cli("ramp", str(p))
+    rc, figs, err = run_cli("ripple", "20", str(p))
     assert rc == 1 and not figs
 
 
@@ -257,7 +378,7 @@ def test_cli_missing_vector_fails(tmp_path):
     del cols["strobe"]
     p = tmp_path / "waves.txt"
     write_waves(p, cols)
-    rc, figs, err = run_cli("ramp", str(p))
+    rc, figs, err = run_cli("ripple", "20", str(p))
     assert rc == 1 and "strobe" in err
 
 
@@ -273,7 +394,8 @@ def test_cli_without_vdd_fails(tmp_path):
     p = tmp_path / "waves.txt"
     write_waves(p, ramp_cols())
     env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_VDD"}
-    r = subprocess.run([sys.executable, os.path.join(HERE, "..", "tools", "atilev_measure.py"), "ramp", str(p)],
+    r = subprocess.run([sys.executable, os.path.join(HERE, "..", "tools", "atilev_measure.py"), "ripple", "20",
+                        str(p)],
                        capture_output=True, text=True, env=env)
     assert r.returncode == 1 and "SIGNOFF_VDD" in r.stderr
 

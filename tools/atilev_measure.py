@@ -1,20 +1,20 @@
 #!/usr/bin/env python3
-"""Atilev's figures from a whole-ADC transient (Atilev specification, section 2).
+"""Atilev's figures from whole-ADC transients, by the definitions of the specification (section 2).
 
 A bench writes its waves with ngspice's wrdata (one time column, a header of vector names) and
 runs this file as its post script:
 
-    python3 tools/atilev_measure.py ramp [WAVES]
     python3 tools/atilev_measure.py step [WAVES]      (steps found where the input crosses 0.6 V)
     python3 tools/atilev_measure.py ripple US [WAVES] (judged over the record's last US microseconds)
+    python3 tools/atilev_measure.py startup [WAVES]   (EN rising mid-run)
     python3 tools/atilev_measure.py gatewin [WAVES]   (core and time subtractor: where GATE opens;
                                                        reads edges.txt beside WAVES, writes gatewin.csv)
 
+tools/atilev_pieces.py uses the same functions for the ramp and power benches, which run as pieces.
 WAVES defaults to $SIGNOFF_DIR/waves.txt; the logic threshold is $SIGNOFF_VDD / 2. The figures
 are printed as `name = number`. Anything missing, garbled or never found is an error (exit 1),
 never a zero.
 
-Definitions (specification, section 2):
   LSB = 0.6 V / 64; ideal code of v = floor((v - 0.3 V) / LSB), held to 0..63;
   V(code) = 0.3 V + (code + 0.5) LSB, the centre of its bin.
   Conversion k samples the input at CLK's k-th rising edge; the logic takes its result at the next
@@ -159,6 +159,43 @@ def ramp_figures(convs):
     }
 
 
+def ramp_pieces_figures(runs):
+    """The ramp's figures over pieces run apart, each (conversions, t_a) with its ramp from t_a.
+
+    The first piece holds the ramp's start level from reset and is judged once tracked; every other
+    piece is judged from its third ramp conversion. Codes count over the ramp conversions of all
+    pieces (a code seen only while a piece enters is not counted). Returns the figures and one row
+    a conversion (piece, judged)."""
+    if not runs:
+        raise MeasureError("no ramp piece")
+    judged_err, seen, rows = [], set(), []
+    tracked_from = None
+    for i, (convs, t_a) in enumerate(runs, start=1):
+        ramp = [c for c in convs if c["t"] > t_a - 0.5e-6]
+        if len(ramp) < 3:
+            raise MeasureError(f"piece {i}: {len(ramp)} ramp conversions")
+        if i == 1:
+            err = errors(convs)
+            first = next((k for k, e in enumerate(err) if e <= 1), None)
+            if first is None:
+                raise MeasureError("piece 1: the code never came within 1 LSB of ideal")
+            judged = convs[first:]
+            tracked_from = convs[first]["t"]
+        else:
+            judged = ramp[2:]
+        judged_err += errors(judged)
+        seen |= {c["code"] for c in ramp}
+        ids = {id(c) for c in judged}
+        rows += [dict(c, piece=i, judged=id(c) in ids) for c in convs]
+    figs = {
+        "max_error_lsb": max(judged_err),
+        "missing_codes": 64 - len(seen),
+        "judged_conversions": len(judged_err),
+        "tracked_from_us": tracked_from * 1e6,
+    }
+    return figs, rows
+
+
 def settle_clocks(convs, t_step, t_end):
     """Clocks from the step (first sampling edge after t_step is clock 1) until the code is, and stays
     until t_end, within 1 LSB of ideal."""
@@ -175,6 +212,34 @@ def settle_clocks(convs, t_step, t_end):
 def idle_strobes(convs):
     """Strobes in conversions whose input lay within 1 LSB of the code held at their sampling edge."""
     return sum(c["strobe"] for c in convs if abs(c["vin"] - level(c["before"])) < LSB)
+
+
+def wrong_moves(convs):
+    """Conversions that moved the code further from the ideal code of their input."""
+    return sum(1 for c in convs if c["code"] != c["before"]
+               and abs(c["code"] - ideal_code(c["vin"])) > abs(c["before"] - ideal_code(c["vin"])))
+
+
+def startup_figures(cols, thr):
+    """Clocks from EN's rise (the first sampling edge after it is clock 1) until the code is, and
+    stays, within 1 LSB of ideal; and the moves away from the input over the record."""
+    need(cols, "en")
+    t = cols["time"]
+    ups = crossings(t, cols["en"], thr, rising=True)
+    if len(ups) != 1:
+        raise MeasureError(f"EN rises {len(ups)} times, expected once")
+    convs = conversions(cols, thr)
+    return {"settle_clocks": settle_clocks(convs, ups[0], t[-1]), "wrong_moves": wrong_moves(convs)}
+
+
+def power_figures(p_pos, p_neg, p_dc):
+    """Average power (W) of the sine's positive and negative half periods and of a DC input:
+    the sine's average in uW and the DC input's share of it."""
+    for name, p in (("positive half", p_pos), ("negative half", p_neg), ("dc", p_dc)):
+        if not math.isfinite(p) or p <= 0:
+            raise MeasureError(f"{name} power {p} W is not a positive number")
+    p_sin = (p_pos + p_neg) / 2
+    return {"analog_uw": p_sin * 1e6, "analog_dc_ratio": p_dc / p_sin}
 
 
 def window_max_error(convs, t_from):
@@ -291,7 +356,7 @@ def env_float(name):
 def main(argv):
     args = argv[1:]
     kind = args.pop(0) if args else None
-    if kind not in ("ramp", "step", "ripple", "gatewin"):
+    if kind not in ("step", "ripple", "startup", "gatewin"):
         print(__doc__, file=sys.stderr)
         return 2
     try:
@@ -309,15 +374,11 @@ def main(argv):
             convs = gate_edges(gate_conversions(cols, thr), edges, thr)
             write_gate_edges(os.path.join(os.path.dirname(path), "gatewin.csv"), convs)
             figs = gate_window(cols, thr)
+        elif kind == "startup":
+            figs = startup_figures(cols, thr)
         else:
             convs = conversions(cols, thr)
-            if kind == "ramp":
-                figs = ramp_figures(convs)
-                with open(os.path.join(os.path.dirname(path), "codes.csv"), "w") as f:
-                    f.write("t_us,vin_v,ideal,code,strobe\n")
-                    for c in convs:
-                        f.write(f"{c['t']*1e6:.3f},{c['vin']:.6f},{ideal_code(c['vin'])},{c['code']},{c['strobe']}\n")
-            elif kind == "step":
+            if kind == "step":
                 t_up, t_down, t_end = step_times(cols)
                 figs = {
                     "settle_up_clocks": settle_clocks(convs, t_up, t_down),
@@ -325,7 +386,10 @@ def main(argv):
                     "idle_strobes": idle_strobes(convs),
                 }
             else:
-                figs = {"max_error_lsb": window_max_error(convs, cols["time"][-1] - window_s)}
+                t_from = cols["time"][-1] - window_s
+                window = [c for c in convs if c["t"] >= t_from]
+                figs = {"max_error_lsb": window_max_error(convs, t_from),
+                        "settled_strobes": sum(c["strobe"] for c in window)}
     except (MeasureError, ValueError) as e:
         print(f"atilev_measure {kind}: {e}", file=sys.stderr)
         return 1
