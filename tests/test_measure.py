@@ -481,14 +481,14 @@ def test_gate_window_missing_gate_fails(tmp_path):
     assert rc == 1 and "gate" in err
 
 
-def gatewin_edges(cols, cmp_v_ns, cmp_d_ns):
-    """Edges beside gatewin_cols: CHG 5 ns after each CLK rise; each ramp crosses VREF and its
+def gatewin_edges(cols, cmp_v_ns, cmp_d_ns, chg_ns=5.0):
+    """Edges beside gatewin_cols: CHG chg_ns after each CLK rise; each ramp crosses VREF and its
     comparator rises at the given ns after CHG, ramps reset while CLK is low."""
     t = cols["time"]
     rises = m.crossings(t, cols["clk"], VDD / 2)
     chg, rv, rd, cv, cd = (np.zeros_like(t) for _ in range(5))
     for tr in rises:
-        t0 = tr + 5e-9
+        t0 = tr + chg_ns * 1e-9
         chg += square(t, t0, tr + 0.5e-6)
         rv += np.clip((t - t0) / (cmp_v_ns * 1e-9), 0, 2) * square(t, t0, tr + 0.5e-6)
         rd += np.clip((t - t0) / (cmp_d_ns * 1e-9), 0, 2) * square(t, t0, tr + 0.5e-6)
@@ -530,3 +530,14 @@ def test_gate_window_cli_missing_edges_fails(tmp_path):
     write_waves(tmp_path / "waves.txt", gatewin_cols(sweep(32, 1, 1.25)))
     rc, figs, err = run_cli("gatewin", str(tmp_path / "waves.txt"))
     assert rc == 1 and "edges.txt" in err and not figs
+
+
+def test_gate_window_chg_before_the_coarse_clock_edge_is_found(tmp_path):
+    # the waves' CLK edge is read on a coarser grid than the edges' CHG: CHG may come first
+    cols = gatewin_cols(sweep(32, 1, 1.25))
+    write_waves(tmp_path / "waves.txt", cols)
+    write_waves(tmp_path / "edges.txt", gatewin_edges(cols, 100.0, 110.0, chg_ns=-3.0))
+    rc, figs, err = run_cli("gatewin", str(tmp_path / "waves.txt"))
+    assert rc == 0, err
+    rows = (tmp_path / "gatewin.csv").read_text().splitlines()
+    assert float(rows[1].split(",")[-1]) == pytest.approx(10.0, abs=0.01)

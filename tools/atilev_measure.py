@@ -327,7 +327,8 @@ def gate_edges(convs, edges, thr):
     ev = {"ramp_v": crossings(t, edges["xc.ramp_v"] - ref, 0.0), "ramp_d": crossings(t, edges["xc.ramp_d"] - ref, 0.0),
           "cmp_v": crossings(t, edges["cmpv"], thr), "cmp_d": crossings(t, edges["cmpd"], thr)}
     for c in convs:
-        c0 = chg[(chg > c["t"]) & (chg < c["t"] + 0.5e-6)]
+        # c["t"] comes from the coarser waves: CHG may rise a few ns before it
+        c0 = chg[(chg > c["t"] - 20e-9) & (chg < c["t"] + 0.5e-6)]
         if len(c0) != 1:
             raise MeasureError(f"conversion at {c['t']:.4g} s: {len(c0)} CHG rises")
         for name, times in ev.items():

@@ -1,32 +1,45 @@
-# Core and time subtractor: the gate opens below 0.9 LSB at ss when the DTC fires first (open)
+# Core and time subtractor: the gate opens below 1 LSB at ss (open: the tolerance set)
 
-**Seen.** benches/gatewin.sp at ss_1v71_0C (CI run of commit 8c44e84): with VIN = V(code) - x LSB
-at codes 1 and 32, GATE was open at every offset x from 1.6 down to 0.9 LSB; with VIN above V(code)
-it opened between 1.2 and 1.4 LSB; at code 62 the two sides opened at 1.25 and 1.15 LSB. At tt all
-six sweeps opened between 1.1 and 1.2 LSB, at ff between 1.0 and 1.4. The own row gate_window_lo
-(>= 1.0 LSB) is missed at ss; the specification's idle rule needs the Vernier off while the input
-is within 1 LSB of its code's level. The step bench at ss still had no idle strobe: its held
-residue is 0.83 LSB, below this threshold.
+**Seen.** benches/gatewin.sp at ss_1v71_0C (CI run of commit 8c44e84, deck tolerance reltol = 1e-4,
+default chgtol): with VIN = V(code) - x LSB at codes 1 and 32, GATE was open at every offset x from
+1.6 down to 0.9 LSB; gate_window_lo (>= 1.0 LSB) missed. At tt all six sweeps opened between 1.1
+and 1.2 LSB, at ff between 1.0 and 1.4.
 
-**What is known.** The time subtractor alone (benches/gate.sp, ss) gates at 1.325 LSB_t with CMP_V
-first and 1.275 with CMP_D first, and the core alone (benches/levels.sp, ss) has level errors of
-+0.001, +0.054, +0.108 LSB at codes 0, 32, 63. Neither explains a side that opens ~0.4 LSB early;
-the asymmetry grows with the ramp's length (codes 1 and 32 against 62), as a difference between
-the two converters' currents while one ramp runs on past its crossing would.
+**What was known.** The time subtractor alone (gate bench, ss) gated at 1.325 / 1.275 LSB_t and the
+core's level errors were +0.001..+0.108 LSB: neither explains a side that opens ~0.4 LSB early. In a
+12.6 us cut of the same deck the later comparator fired ~2.3 ns (~0.55 LSB_t) late once the other
+had fired, and run without signoff's .spiceinit the residue moved from 1.46 to 1.08 LSB_t: the
+result leaned on the simulator's settings.
 
-**Diagnosed so far.** The same deck cut at 12.6 us, with the comparators' outputs saved (ss, under
-signoff's ngspice settings), code 1 throughout: the DTC's comparator fired 367.2 to 367.6 ns after
-CHG whenever the VTC had fired first by 1 LSB_t or more, and 364.8 to 365.3 ns when the DTC fired
-first (or the VTC led by only 0.9 LSB_t). The DTC's start level does not depend on VIN, so the
-later comparator is delayed by ~2.3 ns (~0.55 LSB_t) once the other has fired: a kick between the
-converters after the first crossing (their shared VREF input, or the bias lines). With VIN 0.9 LSB
-below V(1) the residue handed on was 1.46 LSB_t, above the gate's 1.26. Run directly in ngspice
-without signoff's .spiceinit (ngbehavior=hsa) the same deck gave 1.08 LSB_t there: the result also
-leans on the simulator's settings, which is itself a warning about the margin.
+**Attempts.** Every run below is the schematic, `signoff sim signoff/atilev.toml gatewin --corner
+ss_1v71_0C` on a copy; the deck is the regenerated one (offsets 0.6, 0.9..1.6, 1.9 LSB, both sides
+bracketed, edges saved to gatewin.csv), which stops with an error when a sweep is not bracketed.
 
-**Attempts.** 1. ~2 pF of MOS capacitance on VREF at the two comparators (a copy of the project,
-gatewin at ss): no change (lo_lsb 0.85, and one sweep went non-monotonic); not kept, so the
-shared VREF input is not the main path.
+1. ~2 pF of MOS capacitance on VREF at the two comparators (commit 8c44e84): no change (lo 0.85,
+   one sweep non-monotonic). The shared VREF input is not the path.
+2. Core of commit b4f13be, time blocks with wire loads (gate lc 2.12), the configuration's tolerance
+   set only (klu chgtol=1e-15): not bracketed (code 32 above its level opened at 0.6 LSB). In
+   gatewin.csv the comparators' delays after their ramps' crossings of VREF scatter from 10.8 to
+   19.2 ns from one conversion to the next; in 15 of 62 conversions both outputs rise within 10 ps
+   although the ramps crossed more than 1 ns apart; the residue misses the crossings' gap by up to
+   6.5 ns (1.6 LSB_t).
+3. The same with the time blocks as in commit e62c090 (no wire loads): delays 10.3..18.3 ns, 3
+   coincident, not bracketed. The loads are not the cause.
+4. The same as 2 with the time subtractor on a second bias cell of its own (no delay cell on the
+   comparators' NB): delays 10.8..18.4 ns, 8 coincident, not bracketed. The delay cells' kicks on
+   NB are not the cause.
+5. Core of commit e62c090 with the loaded time blocks: delays 9.9..19.1 ns, 11 coincident.
+6. 4 (one bias cell again) and 5 with `.option reltol=1e-4` added to the deck: delays 17.2..18.0
+   and 16.5..17.4 ns, none coincident, every residue within 0.26 ns of its crossings' gap. Core
+   b4f13be: lo 1.15, hi 1.35 LSB, monotonic; core e62c090: lo 1.15, hi 1.45, monotonic. CPU time
+   13.5 min against 3.6 min (machine loaded with other runs).
 
-**Fix.** Not found yet. Next: save NB, NC, PB and both sources' drains around the first crossing,
-and try the comparators' tails on lines of their own.
+**Cause.** The configuration's tolerance set (klu chgtol=1e-15, default reltol 1e-3) does not time
+the comparators: near its trip point the comparator's second stage is a high-gain node, and at
+reltol 1e-3 the step taken there lets an edge land several ns off, or lets one comparator's
+switching carry the other over. The circuit itself gates within the window at ss.
+
+**Fix.** Not in the time blocks: the configuration's [spice] options need reltol=1e-4 beside klu
+chgtol=1e-15 for every bench that times the comparators (gatewin, and the whole-ADC benches,
+whose residues pass the same comparators). Until then gate_window_lo and gate_window_hi stay
+pending at ss.

@@ -20,3 +20,12 @@ NB further.
 ## To do
 Log NB across a Vernier run at ff; then either give each stage a local MOS capacitor on NB (the
 stage has room for a sixth FET), or cut the kick at its source (a smaller S swing).
+
+## With wire loads (still open)
+vernier bench reading the thresholds from the lines' edges, loaded stages (schematic): at lc 1.52
+ff read 1.06, 2.28, 2.96, 4.52, 5.40, 6.26, 7.01 LSB_t with one code misread (THERM7 stayed 0 at
+r = 7.5, where the slow line's last tap came 1.9 ns later than at r = 7: the slow line's delay
+depends on when the fast line starts); at lc 1.48, 1.02, 1.99, 3.04, 4.01, 5.39, 6.30, 7.42, no
+misread (worst 0.42, inside the row's 0.5). The gate window's diagnosis (doc/notes/
+adc-gate-window-ss.md) showed the configuration's default reltol mis-timing the comparators; the
+same may hold for part of this scatter, which was not rerun at reltol = 1e-4.

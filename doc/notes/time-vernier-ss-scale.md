@@ -23,3 +23,9 @@ lc = 1.86 at tt read 1.1, 2.1, 2.9, 3.7, 4.7, 5.3, 6.5 with one bubble (THERM2 a
 at 2.0 clear, at 2.2 set): THERM7 moved ~3 times as far per um of lc as the chain runs predict
 (0.46 LSB_t per um of lc a stage), and THERM2 was not monotonic in r within 0.2 LSB_t. Not
 investigated: the bias line NB moves by a few mV while the two lines run, and how much depends on r.
+
+## With wire loads
+The wire part of each stage's load does not follow the MIM, so at ss (cap high) it runs short
+against LSB_t and takes back part of the +6%. Loaded, lc 1.52: 1.09, 2.14, 3.16, 4.33, 5.31, 6.31,
+7.52 LSB_t at ss (worst 0.52, THERM7 misread at r = 7.5); lc 1.48: 1.04, 2.00, 3.00, 4.28, 5.31,
+6.02, 7.39 (worst 0.39), tt 0.99..7.00 (worst 0.16 at THERM2).
