@@ -34,6 +34,12 @@ bracketed, edges saved to gatewin.csv), which stops with an error when a sweep i
    b4f13be: lo 1.15, hi 1.35 LSB, monotonic; core e62c090: lo 1.15, hi 1.45, monotonic. CPU time
    13.5 min against 3.6 min (machine loaded with other runs).
 
+7. Commit abd71e7 (these time blocks, gatewin as committed), tt and ff. Under the configuration's set
+   only: not bracketed at either (comparator delays 11.0..20.6 ns at tt and 13.8..23.3 ns at ff;
+   27 and 36 of 62 conversions coincident). With reltol=1e-4 added: delays 18.7..19.5 and
+   20.4..21.3 ns, none coincident; tt lo 1.25, hi 1.35 LSB; ff lo 1.15, hi 1.25; monotonic at both.
+   (The ss run of attempt 6 had the same cells and deck as abd71e7.)
+
 **Cause.** The configuration's tolerance set (klu chgtol=1e-15, default reltol 1e-3) does not time
 the comparators: near its trip point the comparator's second stage is a high-gain node, and at
 reltol 1e-3 the step taken there lets an edge land several ns off, or lets one comparator's

@@ -15,5 +15,5 @@ so it follows the unit's corner, not the plate's.
 ## Fix
 The replica is 117 unit MIMs (one instance, m = 117: its own mismatch does not matter) plus one
 unit of 0.33 Cu (w = 2, l = 0.5595). It gives 3.37 / 4.13 / 2.73 ns (tt / ss / ff), which are the
-figures the converter plan expects. The plate replica is still run and printed
-(lsb_t_plate_ns) beside it in the gate bench, so the difference stays visible.
+figures the converters' C/I gives (Atilev architecture, section 5). The plate replica was
+printed beside it for a while and was dropped when the gate bench was cut to seven conversions.
