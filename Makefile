@@ -2,6 +2,7 @@
 #   make          everything below
 #   make cosim    build/rtl/atilev_cosim.so, the logic for ngspice's d_cosim (Verilator, vlnggen)
 #   make logic    the logic's Icarus tests (print reset_unknowns = N, rule_failures = N)
+#   make layout   build/layout/atilev_core.gds, the drawn core
 #   make ramp     the main job: the whole ADC on the typical ramp; prints its codes and figures and
 #                 writes build/ramp/ramp_codes.png (code against input)
 #   make test     what CI runs: builds, the own tests, `signoff run` on each configuration in
@@ -33,6 +34,14 @@ $(RTL_OUT)/atilev_cosim.so: $(RTL_SRC)
 logic:
 	tests/logic/run.sh
 
+# the drawn core: build/layout/atilev_core.gds (klayout.db, a second or so)
+PYTHON_EXE ?= python3
+layout: $(BUILD)/layout/atilev_core.gds
+
+$(BUILD)/layout/atilev_core.gds: layout/atilev_core.py
+	mkdir -p $(BUILD)/layout
+	$(PYTHON_EXE) layout/atilev_core.py $@
+
 RAMP_DIR := $(BUILD)/signoff/atilev.sim.ramp/spec/ramp/tt_1v80_27C
 
 ramp: cosim
@@ -46,8 +55,10 @@ ramp: cosim
 pytest:
 	python3 -m pytest -q tests
 
-# every configuration in signoff/ but the included part files and the locked limits
-CONFIGS := $(filter-out %.limits.toml,$(shell grep -l '^include' signoff/*.toml))
+# every configuration in signoff/ but the included part files and the locked limits; the whole
+# ADC's last, so that its verdict closes the log
+CONFIGS := $(filter-out %.limits.toml signoff/atilev.toml,$(shell grep -l -E '^(include|kind) ' signoff/*.toml)) \
+           signoff/atilev.toml
 
 signoff: all
 	tools/signoff_all.sh $(CONFIGS)

@@ -1,14 +1,5 @@
 * atilev_core dnl: the 64 DTC start levels and their DNL
-* One transient steps the code 0..63, 100 ns a code (a start level needs no ramp): CLK (1 kOhm, 1 ns
-* edges, high 20..75 ns of each step) drives atilev_phase; while CLK is low PH_S/PH_R reset the DTC top
-* plate and ramp node to VSS and the code bits change (at the step's start); CHG then lifts C_o and
-* the set bits to VREF. The charging sources are kept off (atilev_bias's EN low: PB, PC at VDD), so
-* the DTC top plate, joined to its ramp node, sits still at its start level V_code*C_T/(C_T + C_ramp);
-* the level is read 65 ns into each step. The common factor C_T/(C_T + C_ramp) drops out of DNL,
-* which uses the mean step:
-*   DNL(k) = (V(k) - V(k-1)) / ((V(63) - V(0))/63) - 1,  k = 1..63;  dnl_max_lsb = max |DNL(k)|
-* Also: inl_max_lsb (end-point INL, worst |INL|), dnl_step_mv (mean step at the top plate), and
-* dnl_worst_code (the k of the worst DNL, for the record).
+* DNL(k) = (V(k) - V(k-1)) / ((V(63) - V(0))/63) - 1; charging sources off, level read 65 ns into each step
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
 IIS vddb is 1u

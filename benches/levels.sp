@@ -1,22 +1,8 @@
 * atilev_core levels: balance levels at codes 0, 32 and 63 against their bin centres
-* Seven 1 us conversions: CLK (1 kOhm, 1 ns edges) rises at 0.5 us + n us and drives atilev_phase, whose
-* PH_S, PH_SB, PH_R, CHG, CHGB drive the core (Atilev architecture, section 3). VIN (through 10 kOhm)
-* and the code change while the previous ramp runs.
-*   n=0  code 32, VIN 0.6047 V   warm-up, not measured
-*   n=1  code 0,  VIN V(0)  = 0.3046875 V  -> level_err_c0_lsb
-*   n=2  code 32, VIN V(32) = 0.6046875 V  -> level_err_c32_lsb
-*   n=3  code 63, VIN V(63) = 0.8953125 V  -> level_err_c63_lsb
-*   n=4  VIN 0.3 V, n=5 VIN 0.6 V, n=6 VIN 0.9 V  -> T_V(VIN), lsb_t_ns = (T_V(0.3) - T_V(0.9))/64
-* T = time from CHG's rise to the comparator output's rise (both at VDD/2).
-* Sign: level_err = (T_V - T_D)/LSB_t with VIN at the bin centre: positive when the DTC level (the
-* balance point) sits above the bin centre, in LSB of input.
-* Also: comp_delay_ns (VTC ramp node crossing V(VREF) to CMP_V at VDD/2, n=2), the core's VDD current
-* while charging (n=2, 20..250 ns after CLK rise) and idle (CLK low), the VTC's VREF current, and the
-* comparator's own current (one comparator alone on the same lines, always on).
+* level_err = (T_V - T_D)/LSB_t with VIN at the bin centre, in LSB; positive when the level sits high
 VDD vdd 0 {vdd}
-* the bias cell and the spare comparator on their own (equal) supplies, so the core's current is apart
+* the bias cell on its own supply, so the core's current is apart
 VDDB vddb 0 {vdd}
-VDDC vddc 0 {vdd}
 IIS vddb is 1u
 RIS vddb is 50meg
 VEN en 0 {vdd}
@@ -24,7 +10,7 @@ XB vddb 0 is en nb nc pb pc atilev_bias
 * VREF 1.1 V through 100 Ohm
 VREF vrefs 0 {1.1 + 0}
 RREF vrefs vref 100
-* VIN through 10 kOhm
+* VIN through 10 kOhm: conversions 1, 2, 3 at V(0), V(32), V(63), then 0.3, 0.6, 0.9 V for LSB_t
 VIN vins 0 PWL(0 0.6046875 0.52u 0.6046875 0.521u 0.3046875 1.52u 0.3046875 1.521u 0.6046875
 + 2.52u 0.6046875 2.521u 0.8953125 3.52u 0.8953125 3.521u 0.3 4.52u 0.3 4.521u 0.6 5.52u 0.6 5.521u 0.9)
 RIN vins vin 10k
@@ -54,11 +40,9 @@ XLV cmpv 0 0 vdd vdd lv sky130_fd_sc_hd__buf_1
 CLV lv 0 10f
 XLD cmpd 0 0 vdd vdd ld sky130_fd_sc_hd__buf_1
 CLD ld 0 10f
-* a spare comparator, input held low, for its own supply current
-XCS vddc 0 0 vref en nb nc cs atilev_comp
 .control
 set num_threads=1
-save v(vdd) v(chg) v(cmpv) v(cmpd) v(xc.ramp_v) v(vref) i(VDD) i(VDDC) i(VREF)
+save v(vdd) v(chg) v(cmpv) v(cmpd) v(xc.ramp_v) v(vref) i(VDD) i(VREF)
 tran 0.2n 6.75u
 let vh = 0.5*v(vdd)[0]
 * T_V, T_D of conversions 1..6 (first rise of CHG and of each output after that conversion's CLK rise)
@@ -77,7 +61,6 @@ meas tran c2 TRIG rmv VAL=0 RISE=1 TD=2.5u TARG v(cmpv) VAL=$&vh RISE=1 TD=2.5u
 * currents (conversion 2: CLK rise at 2.5 us)
 meas tran q1 AVG i(VDD) FROM=2.52u TO=2.75u
 meas tran q2 AVG i(VDD) FROM=3.1u TO=3.45u
-meas tran q3 AVG i(VDDC) FROM=3.1u TO=3.45u
 meas tran q4 AVG i(VREF) FROM=2.5u TO=3.5u
 let lsbt = (a4 - a6)/64
 let e0 = (a1 - b1)/lsbt
@@ -90,7 +73,6 @@ let tv09 = a6*1e9
 let tdl = c2*1e9
 let ichg = -q1*1e6
 let iidle = -q2*1e6
-let icmp = -q3*1e6
 let iref = -q4*1e6
 echo "level_err_c0_lsb = $&e0"
 echo "level_err_c32_lsb = $&e32"
@@ -102,7 +84,6 @@ echo "tv_0v9_ns = $&tv09"
 echo "comp_delay_ns = $&tdl"
 echo "core_idd_charge_ua = $&ichg"
 echo "core_idd_idle_ua = $&iidle"
-echo "comp_idd_ua = $&icmp"
 echo "core_iref_ua = $&iref"
 .endc
 .end

@@ -1,13 +1,5 @@
-* atilev_core offset: input-referred offset between the two time converters at mid-scale
-* DTC at code 32 (V(32) = 0.6046875 V), VIN at that level. Three 1 us conversions: CLK (1 kOhm, 1 ns
-* edges) rises at 0.5 us + n us and drives atilev_phase (Atilev architecture, section 3):
-*   n=0  VIN V(32)            warm-up, not measured
-*   n=1  VIN V(32)            -> T_V - T_D
-*   n=2  VIN V(32) + 8 LSB    -> LSB_t = (T_V(n=1) - T_V(n=2))/8
-* offset_lsb = (T_V - T_D)/LSB_t at n=1. Sign: positive when the VTC fires later than the DTC with
-* VIN at V(32), i.e. the input must sit that many LSB above V(32) for the converters to balance.
-* With mismatch samples (--samples 30 at tt) it is the converters' untrimmed offset (sources, comparators,
-* MIM); the nominal run gives the systematic part.
+* atilev_core offset: converter offset at mid-scale, in LSB
+* offset_lsb = (T_V - T_D)/LSB_t with VIN at V(32); positive when the VTC fires later
 VDD vdd 0 {vdd}
 * the bias cell on its own (equal) supply
 VDDB vddb 0 {vdd}
