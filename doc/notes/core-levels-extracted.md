@@ -20,6 +20,6 @@ Two runs at tt fixed both, to within the -0.16 LSB bow at code 32 (bit 5 against
 **Why the corners move.** The refit counts take ~4.6 Cu of C_V and ~5.3 Cu of C_D out of MIM to
 make room for wiring and couplings that do not follow the MIM corner; the ss-to-tt shift of the
 earlier runs (+0.31 at code 0 to +0.85 at code 63) fits ~45 fF of such capacitance on the VTC's
-top plate (note "the extracted top plates carry ~2.5% of C_T"). To hold 0.15 LSB at ss and ff it must come down to
+top plate (note "the extracted top plates carry ~4% of C_T that does not scale"). To hold 0.15 LSB at ss and ff it must come down to
 ~5 fF, the 0.5% of C_T that the plan allows for C_s. The refit counts are not committed: the
 schematic keeps its own, which signoff/atilev.toml still simulates, and the layout matches it.

@@ -33,4 +33,4 @@ plates 2 fF, comparator tail, d1 and o1 1 fF, o2 0.5 fF. With them in place, lev
 error at codes 0 / 32 / 63 in LSB: tt +0.003 / +0.034 / +0.050, ss +0.036 / +0.075 / +0.106,
 ff +0.060 / -0.000 / -0.016; 3 min a corner. Core VDD current ~12.5 uA at tt. The loads were
 taken out again once the core was drawn (LVS refuses ideal elements); the extracted wiring is in
-note "the extracted top plates carry ~2.5% of C_T" and note "the first extracted core put its levels 4 to 6 LSB low".
+note "the extracted top plates carry ~4% of C_T that does not scale" and note "the first extracted core put its levels 4 to 6 LSB low".

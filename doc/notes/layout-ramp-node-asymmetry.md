@@ -9,7 +9,7 @@ edge. The VTC's ramp node ran from there to the VTC comparator at the far right 
 101 fF of wiring on ramp_v against 76 fF on ramp_d (3 fF estimated on the schematic). The ramp
 node's charge does cancel between the converters, but only as far as the two nodes are equal. The
 extracted top plates also carry ~30 fF more than the schematic's C_s each (see
-note "the extracted top plates carry ~2.5% of C_T"), which the unit counts did not yet allow for.
+note "the extracted top plates carry ~4% of C_T that does not scale"), which the unit counts did not yet allow for.
 
 **Fix.** Each converter's half of the comparator and switch rows mirrors the other's about the
 array's axis, and an inner net's spine sits at the middle of its own devices: ramp_v 68 fF,
