@@ -1,4 +1,4 @@
-# Vernier: thresholds long and two bubbles at ff; the lines talk to each other through NB
+# Vernier: thresholds long and two bubbles at ff (the scatter was the simulator's tolerance)
 
 ## What was seen
 vernier bench, stage lc = 1.90: thresholds 1.1, 2.1, 3.7, 4.9, 5.7, 6.9, 7.9 LSB_t and
@@ -26,6 +26,13 @@ vernier bench reading the thresholds from the lines' edges, loaded stages (schem
 ff read 1.06, 2.28, 2.96, 4.52, 5.40, 6.26, 7.01 LSB_t with one code misread (THERM7 stayed 0 at
 r = 7.5, where the slow line's last tap came 1.9 ns later than at r = 7: the slow line's delay
 depends on when the fast line starts); at lc 1.48, 1.02, 1.99, 3.04, 4.01, 5.39, 6.30, 7.42, no
-misread (worst 0.42, inside the row's 0.5). The gate window's diagnosis (doc/notes/
-adc-gate-window-ss.md) showed the configuration's default reltol mis-timing the comparators; the
-same may hold for part of this scatter, which was not rerun at reltol = 1e-4.
+misread (worst 0.42, inside the row's 0.5).
+
+## The jumps are the simulator's, not the lines'
+The same bench (commit 61486aa, lc 1.48) with `.option reltol=1e-4` added on a copy reads straight
+lines: 1.035 k at ff (1.035, 2.071, .., 7.248; worst 0.25), 1.053 k at ss (worst 0.37) and
+0.986 k at tt (worst 0.10), where the configuration's set alone gives 0.42, 0.39 and 0.16 with
+steps of 0.4 LSB_t between neighbours. Under the tighter tolerance the lines do not talk to each
+other measurably; what remains is a corner scale of -1.4% / +5.3% / +3.6% (tt / ss / ff), which
+an lc ~2% shorter would centre (worst ~0.23 at k = 7). Not retuned: the configuration's set, which
+the row is judged under, moves the thresholds by more than that.
