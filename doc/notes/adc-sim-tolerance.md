@@ -16,3 +16,29 @@ up to a few ns. trtol made no difference; bypass = 1 shifted residues by ~0.5 ns
 **Fix.** The whole-ADC benches (benches/adc_fixture.inc) set chgtol = 1e-15: residues within
 0.2 ns (0.05 LSB_t) of that reference at ~1.3x the CPU time of the defaults (reltol = 1e-4 costs
 ~1.5x). Block benches that time edges use reltol = 1e-4 or a small maximum step.
+
+## Later: one set for every bench, with reltol = 1e-4
+
+**Seen.** With `klu chgtol=1e-15` as the configuration's only options, the gate-window bench
+(core, time subtractor, phases, bias; no XSPICE device) timed the comparators 10.8 to 20.6 ns after
+their ramps crossed VREF, and in up to half the conversions both comparators fired within 10 ps of
+each other; no sweep bracketed its threshold (doc/notes/adc-gate-window-ss.md, attempts 1 to 5).
+
+**Cause.** The whole-ADC decks hold XSPICE devices, for which ngspice lowers trtol to 1; the block
+decks keep trtol = 7, so the same chgtol allowed seven times the charge error there. The truncation
+check scales chgtol by reltol as well, and the comparators' second stage and the gate's delay cell
+hold a few fC.
+
+**Tried** (schematic, commit 61486aa, gatewin at tt unless said; `signoff sim ... --out` in copies):
+1. `klu chgtol=1e-15 trtol=1`: ss met (lo 1.15, hi 1.45 LSB, monotonic); tt unbracketed, the
+   gate opening at 0.6 LSB below code 62 although both comparators were timed consistently.
+2. `klu chgtol=1e-16` (trtol 7): tt unbracketed at code 32.
+3. `klu chgtol=1e-16 trtol=1`: still running after 12.6 CPU minutes (3.5x the first set), stopped.
+4. `klu chgtol=1e-15 reltol=1e-4`: every sweep bracketed and monotonic at tt, ss and ff (lo 1.25,
+   1.15, 1.15; hi 1.35, 1.35, 1.25 LSB), the Vernier's thresholds on straight lines.
+
+**Cost.** The start-up bench (whole ADC, 22.6 us) at tt took 3.8 CPU minutes with the first set,
+6.6 with chgtol = 1e-16 and 7.8 with reltol = 1e-4 (2.05x); its figures were the same in all three.
+
+**Fix.** `klu chgtol=1e-15 reltol=1e-4` in signoff/atilev.toml's [spice] options, for every bench.
+The whole CI's CPU time roughly doubles (doc/run_times.rst).
