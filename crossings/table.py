@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Prints a bench's crossing figures from build/crossings/BENCH.log as an rst table."""
+"""Prints a bench's crossing figures, from each corner's run log, as an rst table."""
 import re
 import sys
 
@@ -13,23 +13,27 @@ COLUMNS = {
 }
 
 
+def figures(run_log):
+    """The 'name = value' lines that a deck printed."""
+    figs = {}
+    for line in open(run_log, errors="replace"):
+        m = re.match(r"^(\w+) = (\S+)\s*$", line)
+        if m:
+            figs[m.group(1)] = m.group(2)
+    return figs
+
+
 def main():
     bench = sys.argv[1]
-    path = sys.argv[2] if len(sys.argv) > 2 else f"build/crossings/{bench}.log"
+    base = sys.argv[2] if len(sys.argv) > 2 else "build/crossings"
     cols = COLUMNS[bench]
+    log = open(f"{base}/{bench}.log").read()
     rows = []
-    for line in open(path):
-        m = re.match(rf"^{bench} (\S+): (.*)$", line.strip())
-        if not m:
-            continue
-        corner, rest = m.groups()
-        figs = dict(kv.split("=", 1) for kv in rest.split(", ") if "=" in kv)
-        if not any(c in figs for c in cols):
-            rows.append([corner, "no figures: " + rest[:60]] + [""] * (len(cols) - 1))
-            continue
+    for corner in re.findall(rf"^{bench} (\S+): ", log, re.M):
+        figs = figures(f"{base}/{bench}/spec/{bench}/{corner}/run.log")
         rows.append([corner] + [figs.get(c, "missing") for c in cols])
     if not rows:
-        sys.exit(f"no run of {bench} in {path}")
+        sys.exit(f"no run of {bench} in {base}/{bench}.log")
     head = ["corner"] + cols
     width = [max(len(r[i]) for r in rows + [head]) for i in range(len(head))]
     rule = " ".join("=" * w for w in width)
