@@ -68,3 +68,86 @@ x_ss_1v71_0C_rclow       4.309 ns   4.087 ns   14.14 ns     1.13 pJ   held
 Every row met at every crossing. The gap's spread over the crossings (2.25 to 4.68 ns) is wider
 than over sign-off's corners (2.57 to 4.31 ns): fast and cold at 1.89 V leaves 0.25 ns above the
 2 ns floor, slow and hot 0.32 ns below the 5 ns ceiling.
+
+levels (benches/levels.sp), commit e70e873
+------------------------------------------
+
+The core's balance levels against their bin centres, on the core's schematic as committed (drawn
+since, so its schematic no longer carries estimated wire loads; the extracted core is judged
+apart). The configuration holds no row on these figures; the target is \|e\| <= 0.15 LSB.
+
+===================== ============ ============= ============= ========= ===============
+corner                e, code 0    e, code 32    e, code 63    LSB_t     comparator delay
+===================== ============ ============= ============= ========= ===============
+ss_1v71_0C            +0.078 LSB   +0.184 LSB    +0.261 LSB    3.987 ns  17.3 ns
+x_ss_1v71_100C        +0.072 LSB   +0.153 LSB    +0.235 LSB    3.955 ns  20.4 ns
+x_ff_1v71_100C        +0.089 LSB   +0.131 LSB    +0.158 LSB    2.607 ns  17.9 ns
+x_ff_1v89_0C          +0.093 LSB   +0.212 LSB    +0.197 LSB    2.605 ns  17.3 ns
+x_ff_1v89_100C_rchigh +0.103 LSB   +0.166 LSB    +0.238 LSB    3.971 ns  22.8 ns
+x_ss_1v71_0C_rclow    +0.070 LSB   +0.155 LSB    +0.182 LSB    2.618 ns  15.7 ns
+===================== ============ ============= ============= ========= ===============
+
+The core keeps working at every crossing (every edge found), but code 63 (and code 32 at all but
+one) sits above the 0.15 LSB target at every crossing, sign-off's own slow corner included
+(+0.261 LSB at code 63): the error is not the crossings', it is in the schematic at this commit.
+
+gate (benches/gate.sp), commit e70e873
+--------------------------------------
+
+The time subtractor's gate in LSB_t (rows gate_g_lo >= 1.05, gate_g_hi <= 1.45), the reading of
+GATE within that window (misreads), the sign arbiter, and the Vernier's fast step.
+
+===================== ========== ========== ======== ===== ============ ========
+corner                g, lo      g, hi      misreads sign  Vernier step LSB_t
+                                                    errors
+===================== ========== ========== ======== ===== ============ ========
+ss_1v71_0C            1.296      1.323      0        0     1.025        4.134 ns
+x_ss_1v71_100C        **0.995**  1.035      1        0     0.775        4.103 ns
+x_ff_1v71_100C        **1.004**  1.061      0        0     0.831        2.754 ns
+x_ff_1v89_0C          1.470      **1.477**  2        0     1.122        2.736 ns
+x_ff_1v89_100C_rchigh 1.105      1.165      0        0     0.944        4.069 ns
+x_ss_1v71_0C_rclow    1.388      1.402      0        0     1.102        2.775 ns
+===================== ========== ========== ======== ===== ============ ========
+
+Missed (bold): gate_g_lo at slow and hot and at fast and hot at low supply, gate_g_hi at fast
+and cold at high supply.
+
+vernier (benches/vernier.sp), commit e70e873
+--------------------------------------------
+
+Each THERM bit's threshold in LSB_t (ideal k) and the row vernier_threshold_error <= 0.5 LSB_t.
+
+===================== ===== ===== ===== ===== ===== ===== ===== ========== =======
+corner                1     2     3     4     5     6     7     worst err  done
+===================== ===== ===== ===== ===== ===== ===== ===== ========== =======
+ss_1v71_0C            1.04  2.00  3.00  4.28  5.31  6.02  7.39  0.390      69.1 ns
+x_ss_1v71_100C        0.78  1.64  2.40  3.23  3.98  4.84  5.66  **1.337**  51.4 ns
+x_ff_1v71_100C        0.87  1.73  2.46  3.73  4.42  5.51  6.50  **0.581**  38.5 ns
+x_ff_1v89_0C          1.18  2.21  3.58  4.86  5.79  7.19  8.20  **1.195**  50.2 ns
+x_ff_1v89_100C_rchigh 0.98  1.99  2.84  3.74  4.72  5.70  7.02  0.296      60.0 ns
+x_ss_1v71_0C_rclow    1.13  2.23  3.27  4.47  5.56  6.71  7.81  **0.814**  48.4 ns
+===================== ===== ===== ===== ===== ===== ===== ===== ========== =======
+
+Missed (bold) at four of the six crossings.
+
+Summary
+-------
+
+============ ============== ============ ============ ============ ============== ==============
+block        ss_1v71_0C     ss 1.71 V    ff 1.71 V    ff 1.89 V    ff 1.89 V      ss 1.71 V 0 C
+             (slow, cold)   100 C        100 C        0 C          100 C, RC high RC low
+============ ============== ============ ============ ============ ============== ==============
+bias         met            met          met          met          met            met
+phase        met            met          met          met          met            met
+core         works; e over  works; e     works; e     works; e     works; e over  works; e over
+(levels)     0.15 LSB       over         over         over         0.15 LSB       0.15 LSB
+gate         met            g_lo 0.995   g_lo 1.004   g_hi 1.477   met            met
+vernier      met            err 1.34     err 0.58     err 1.20     met            err 0.81
+============ ============== ============ ============ ============ ============== ==============
+
+The time blocks' steps follow temperature at a given process and supply: at ss and 1.71 V the
+gate moves from 1.30 (0 C) to 1.00 LSB_t (100 C) and the Vernier's step from 1.03 to 0.78; at ff
+the cold crossing gives the longest steps (g 1.47, step 1.12). Sign-off's corners pair slow with
+cold and fast with hot, where these moves partly cancel; the crossings part them
+(doc/notes/crossing-time-temperature.md). Not run: any crossing with mismatch, and the
+whole-ADC benches.
