@@ -95,19 +95,18 @@ gate (benches/gate.sp), commit e70e873
 --------------------------------------
 
 The time subtractor's gate in LSB_t (rows gate_g_lo >= 1.05, gate_g_hi <= 1.45), the reading of
-GATE within that window (misreads), the sign arbiter, and the Vernier's fast step.
+GATE within that window (misreads), the sign arbiter's errors (signs), and the Vernier's fast step.
 
-===================== ========== ========== ======== ===== ============ ========
-corner                g, lo      g, hi      misreads sign  Vernier step LSB_t
-                                                    errors
-===================== ========== ========== ======== ===== ============ ========
-ss_1v71_0C            1.296      1.323      0        0     1.025        4.134 ns
-x_ss_1v71_100C        **0.995**  1.035      1        0     0.775        4.103 ns
-x_ff_1v71_100C        **1.004**  1.061      0        0     0.831        2.754 ns
-x_ff_1v89_0C          1.470      **1.477**  2        0     1.122        2.736 ns
-x_ff_1v89_100C_rchigh 1.105      1.165      0        0     0.944        4.069 ns
-x_ss_1v71_0C_rclow    1.388      1.402      0        0     1.102        2.775 ns
-===================== ========== ========== ======== ===== ============ ========
+===================== ========== ========== ======== ====== ============ ========
+corner                g, lo      g, hi      misreads signs  Vernier step LSB_t
+===================== ========== ========== ======== ====== ============ ========
+ss_1v71_0C            1.296      1.323      0        0      1.025        4.134 ns
+x_ss_1v71_100C        **0.995**  1.035      1        0      0.775        4.103 ns
+x_ff_1v71_100C        **1.004**  1.061      0        0      0.831        2.754 ns
+x_ff_1v89_0C          1.470      **1.477**  2        0      1.122        2.736 ns
+x_ff_1v89_100C_rchigh 1.105      1.165      0        0      0.944        4.069 ns
+x_ss_1v71_0C_rclow    1.388      1.402      0        0      1.102        2.775 ns
+===================== ========== ========== ======== ====== ============ ========
 
 Missed (bold): gate_g_lo at slow and hot and at fast and hot at low supply, gate_g_hi at fast
 and cold at high supply.
