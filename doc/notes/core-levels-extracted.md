@@ -23,3 +23,9 @@ earlier runs (+0.31 at code 0 to +0.85 at code 63) fits ~45 fF of such capacitan
 top plate (note "the extracted top plates carry ~4% of C_T that does not scale"). To hold 0.15 LSB at ss and ff it must come down to
 ~5 fF, the 0.5% of C_T that the plan allows for C_s. The refit counts are not committed: the
 schematic keeps its own, which signoff/atilev.toml still simulates, and the layout matches it.
+
+**Offset on the committed layout.** `signoff sim` of the offset bench on the extracted core, tt,
+30 mismatch samples (commit 2f724e0; 34 min on two cores): offset -4.91 to -2.42 LSB, sigma 0.62
+LSB (0.39 on the schematic), mean -3.72; mean - 3 sigma -5.58, mean + 3 sigma -1.85 against
++-2 LSB. The mean is the level error at code 32 of the counts above; the sigma alone would leave
++-1.87 LSB about a centred mean.
