@@ -34,13 +34,19 @@ $(RTL_OUT)/atilev_cosim.so: $(RTL_SRC)
 logic:
 	tests/logic/run.sh
 
-# the drawn core: build/layout/atilev_core.gds (klayout.db, a second or so)
+# the drawn core: build/layout/atilev_core.gds (klayout.db, a second or so), and its cells without
+# the schematic's estimated wire loads (`* WIRE` capacitors), which LVS compares with the drawing
 PYTHON_EXE ?= python3
-layout: $(BUILD)/layout/atilev_core.gds
+CORE_CELLS := atilev_core atilev_comp atilev_capbank
+layout: $(BUILD)/layout/atilev_core.gds $(CORE_CELLS:%=$(BUILD)/layout/lvs/%.spice)
 
 $(BUILD)/layout/atilev_core.gds: layout/atilev_core.py
 	mkdir -p $(BUILD)/layout
 	$(PYTHON_EXE) layout/atilev_core.py $@
+
+$(BUILD)/layout/lvs/%.spice: cells/%.spice
+	mkdir -p $(BUILD)/layout/lvs
+	grep -v '^C[^ ]* .*\$$ \* WIRE' $< > $@
 
 RAMP_DIR := $(BUILD)/signoff/atilev.sim.ramp/spec/ramp/tt_1v80_27C
 

@@ -9,6 +9,7 @@ XT1 t1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.5
 XT2 t2 EN t1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * cascodes keep the tail's output resistance
 XT3 tail NC t2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+CWT tail VSS 1f $ * WIRE: pair's sources to tail, ~20 um
 
 * ---- INPUT PAIR ----
 * 20 um^2 each, moderate inversion at 1 uA
@@ -21,6 +22,8 @@ XM2B VDD INN tail VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps
 * lvt, long and narrow: low offset within the pair's headroom at 1.71 V
 XM3 d1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XM4 o1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+CWD1 d1 VSS 1f $ * WIRE: mirror gate across the pair, ~20 um
+CWO1 o1 VSS 1f $ * WIRE: first-stage output to stage 2, ~20 um
 
 * ---- STAGE 2 ----
 * weak PMOS: trips close to o1's rest, so o1 swings little
@@ -28,6 +31,7 @@ XM5 o2 o1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42
 XS1 s1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS2 s2 EN s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS3 o2 NC s2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+CWO2 o2 VSS 0.5f $ * WIRE: stage 2 to inverter, ~10 um
 * EN low: o2 and d1 pulled up, OUT low, no current
 XEN1 o2 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XEN2 d1 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

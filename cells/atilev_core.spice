@@ -8,9 +8,11 @@ XCAP top_v top_d bp_v bp_o bp_r bp5 bp4 bp3 bp2 bp1 bp0 VSS atilev_capbank
 * sampling gate: lvt PMOS passes 0.9 V at ss; both halves small against injection tilt
 XSVN VIN PH_S top_v VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSVP VIN PH_SB top_v VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CWV top_v VSS 2f $ * WIRE: top-plate route over the array, ~150 um
 * connect switch: PMOS side conducts near VREF
 XKVN top_v CHG ramp_v VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKVP top_v CHGB ramp_v VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+CWRV ramp_v VSS 3f $ * WIRE: ramp node, source to comparator, ~60 um
 * ramp-node reset
 XRV ramp_v PH_R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -47,8 +49,10 @@ XDVP bp_v VDD VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0
 * reset gate: a copy of the sampling gate, so both top plates carry equal C_s
 XSDN VSS PH_S top_d VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSDP VSS PH_SB top_d VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CWD top_d VSS 2f $ * WIRE: top-plate route, drawn like the VTC's
 XKDN top_d CHG ramp_d VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKDP top_d CHGB ramp_d VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+CWRD ramp_d VSS 3f $ * WIRE: ramp node, drawn like the VTC's
 XRD ramp_d PH_R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- DTC SOURCE ----
