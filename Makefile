@@ -16,9 +16,9 @@ BUILD   := build
 RTL_OUT := $(BUILD)/rtl
 RTL_SRC := rtl/atilev_cosim.v rtl/atilev_logic.sv
 
-.PHONY: all cosim logic ramp test pytest signoff clean crossings
+.PHONY: all cosim logic layout ramp test pytest signoff clean crossings
 
-all: cosim logic
+all: cosim logic layout
 
 cosim: $(RTL_OUT)/atilev_cosim.so
 

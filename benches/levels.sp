@@ -1,5 +1,7 @@
 * atilev_core levels: balance levels at codes 0, 32 and 63 against their bin centres
 * level_err = (T_V - T_D)/LSB_t with VIN at the bin centre, in LSB; positive when the level sits high
+.include ../cells/atilev_bias.spice
+.include ../cells/atilev_phase.spice
 VDD vdd 0 {vdd}
 * the bias cell on its own supply, so the core's current is apart
 VDDB vddb 0 {vdd}
