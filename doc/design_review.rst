@@ -66,7 +66,8 @@ is the drawn core's netlist with its capacitances, simulated with the rest as sc
        DNL at ff, up to 0.74 LSB with mixed signs.
      - blocks dnl at ff
      - Every bank unit has the same bottom-plate connection, so the bank scales by count.
-     - row dnl (own bench ``dnl`` on the schematic; the extracted core is not drawn yet)
+     - row dnl on the schematic; own row dnl_nominal (tt, every code's start level, the bank-bit
+       fault's target); dnl on the extracted core not run yet (pending core_layout)
    * - DR-7
      - The SNDR budget had no margin, and the 1.25 LSB dead-band alone gives 33.8 dB.
      - costs margin; stretch out of reach
@@ -96,7 +97,9 @@ is the drawn core's netlist with its capacitances, simulated with the rest as sc
      - C_s <= 0.5% of C_T, with its estimate in the schematic before the array is drawn.
      - the core's schematic carries C_s ~0.54 Cu (0.46% of C_T: a 2 fF ``* WIRE`` top-plate load
        and the switch junctions) and sizes C_o and C_r with it; own bench ``levels`` at ss and ff.
-       The extracted value is not known until the core is drawn (pending).
+       The drawn core (layout/atilev_core.py) extracts ~45 fF of top-plate wiring that does not
+       follow the MIM corner, 4% of C_T: the case holds on the extracted core (levels -1.8 to -6 LSB
+       at three corners, pending rows atilev_core:spec:levels_*; doc/notes/layout-top-plate-parasitic.md)
    * - DR-11
      - Enable start-up: PB carries ~5 pF of source gates slewed by 1 uA, so after EN the bias lines
        settle in ~4-5 us at ss, while the logic ran its first conversion 1.5-2.5 us after EN; no
@@ -130,10 +133,12 @@ is the drawn core's netlist with its capacitances, simulated with the rest as sc
        bracketed the threshold, integrated without the charge tolerance the timing needs.
      - misleads; one own row missed
      - One tolerance set for every transient, the configuration's [spice] options (KLU,
-       chgtol = 1e-15); the gate-window sweep brackets the threshold on both sides, and an
-       unbracketed sweep is an error; the comparator edges are saved.
+       chgtol = 1e-15, reltol = 1e-4: without reltol the block decks, which hold no XSPICE
+       device and so keep trtol = 7, timed the comparators up to 10 ns off); the gate-window
+       sweep brackets the threshold on both sides, and an unbracketed sweep is an error; the
+       comparator edges are saved.
      - own rows gate_window_lo, gate_window_hi, gate_window_monotonic at three corners
-       (doc/notes/adc-gate-window-ss.md)
+       (doc/notes/adc-gate-window-ss.md, doc/notes/adc-sim-tolerance.md)
    * - DR-15
      - CI cost is the circuit, not a setting: ~600 MOSFETs with five internal nodes each, ~1500
        accepted points a conversion; the continuous 128 us ramp took 67 minutes and CI 85.
