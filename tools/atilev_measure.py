@@ -354,49 +354,56 @@ def env_float(name):
     return float(v)
 
 
+def cli(tool, kind, compute):
+    """Prints compute()'s figures as `name = number` (exit 0), or the reason it failed (exit 1)."""
+    try:
+        figs = compute()
+    except (MeasureError, ValueError, OSError) as e:
+        print(f"{tool} {kind}: {e}", file=sys.stderr)
+        return 1
+    for name, value in figs.items():
+        print(f"{name} = {value}")
+    return 0
+
+
 def main(argv):
     args = argv[1:]
     kind = args.pop(0) if args else None
     if kind not in ("step", "ripple", "startup", "gatewin"):
         print(__doc__, file=sys.stderr)
         return 2
-    try:
-        window_s = None
-        if kind == "ripple":
-            if not args:
-                raise MeasureError("ripple needs the window in us")
-            window_s = float(args.pop(0)) * 1e-6
-        path = args[0] if args else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "waves.txt")
-        thr = env_float("SIGNOFF_VDD") / 2
-        cols = read_waves(path)
-        if kind == "gatewin":
-            # the conversions' edges first, so that a failed figure can be diagnosed
-            edges = read_waves(os.path.join(os.path.dirname(path), "edges.txt"))
-            convs = gate_edges(gate_conversions(cols, thr), edges, thr)
-            write_gate_edges(os.path.join(os.path.dirname(path), "gatewin.csv"), convs)
-            figs = gate_window(cols, thr)
-        elif kind == "startup":
-            figs = startup_figures(cols, thr)
-        else:
-            convs = conversions(cols, thr)
-            if kind == "step":
-                t_up, t_down, t_end = step_times(cols)
-                figs = {
-                    "settle_up_clocks": settle_clocks(convs, t_up, t_down),
-                    "settle_down_clocks": settle_clocks(convs, t_down, t_end),
-                    "idle_strobes": idle_strobes(convs),
-                }
-            else:
-                t_from = cols["time"][-1] - window_s
-                window = [c for c in convs if c["t"] >= t_from]
-                figs = {"max_error_lsb": window_max_error(convs, t_from),
-                        "settled_strobes": sum(c["strobe"] for c in window)}
-    except (MeasureError, ValueError) as e:
-        print(f"atilev_measure {kind}: {e}", file=sys.stderr)
-        return 1
-    for name, value in figs.items():
-        print(f"{name} = {value}")
-    return 0
+    return cli("atilev_measure", kind, lambda: figures(kind, args))
+
+
+def figures(kind, args):
+    window_s = None
+    if kind == "ripple":
+        if not args:
+            raise MeasureError("ripple needs the window in us")
+        window_s = float(args.pop(0)) * 1e-6
+    path = args[0] if args else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "waves.txt")
+    thr = env_float("SIGNOFF_VDD") / 2
+    cols = read_waves(path)
+    if kind == "gatewin":
+        # the conversions' edges first, so that a failed figure can be diagnosed
+        edges = read_waves(os.path.join(os.path.dirname(path), "edges.txt"))
+        convs = gate_edges(gate_conversions(cols, thr), edges, thr)
+        write_gate_edges(os.path.join(os.path.dirname(path), "gatewin.csv"), convs)
+        return gate_window(cols, thr)
+    if kind == "startup":
+        return startup_figures(cols, thr)
+    convs = conversions(cols, thr)
+    if kind == "step":
+        t_up, t_down, t_end = step_times(cols)
+        return {
+            "settle_up_clocks": settle_clocks(convs, t_up, t_down),
+            "settle_down_clocks": settle_clocks(convs, t_down, t_end),
+            "idle_strobes": idle_strobes(convs),
+        }
+    t_from = cols["time"][-1] - window_s
+    window = [c for c in convs if c["t"] >= t_from]
+    return {"max_error_lsb": window_max_error(convs, t_from),
+            "settled_strobes": sum(c["strobe"] for c in window)}
 
 
 if __name__ == "__main__":

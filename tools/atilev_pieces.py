@@ -161,14 +161,7 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in benches:
         print(__doc__, file=sys.stderr)
         return 2
-    try:
-        figs = benches[argv[1]](am.env_float("SIGNOFF_VDD") / 2)
-    except (am.MeasureError, ValueError, OSError) as e:
-        print(f"atilev_pieces {argv[1]}: {e}", file=sys.stderr)
-        return 1
-    for name, value in figs.items():
-        print(f"{name} = {value}")
-    return 0
+    return am.cli("atilev_pieces", argv[1], lambda: benches[argv[1]](am.env_float("SIGNOFF_VDD") / 2))
 
 
 if __name__ == "__main__":
