@@ -1,6 +1,6 @@
 # d_cosim: the logic's outputs came 1 ns late
 
-**Seen.** The cosim smoke deck (tt_1v80_27C) gave 1.41 ns from CLK's fall to code0's rise on its
+**Seen.** The cosim smoke deck (tt_1v80_27C; dropped since, as the whole-ADC benches run the logic through d_cosim) gave 1.41 ns from CLK's fall to code0's rise on its
 buffered pin, with both bridges set to 50 ps.
 
 **Cause.** The d_cosim code model has an output delay parameter of its own, `delay`, which
