@@ -1,15 +1,24 @@
 #!/usr/bin/env bash
-# Runs `signoff run` whole on each configuration given, keeps each log in build/, prints
-# signoff/pending and each bench's run time, and ends with each run's verdict (the last line is
-# the last configuration's). Fails when any run ends SIGNOFF FAIL or ERROR, or prints no verdict.
+# Runs `signoff run` whole on each configuration given, all at once (the drawn core's is short and
+# leaves cores free), keeps each log in build/, prints them in order, then signoff/pending and each
+# bench's run time, and ends with each run's verdict (the last line is the last configuration's).
+# Fails when any run ends SIGNOFF FAIL or ERROR, or prints no verdict.
 set -uo pipefail
 status=0
 mkdir -p build
+pids=()
+for cfg in "$@"; do
+  signoff run "$cfg" > "build/signoff_run.$(basename "$cfg" .toml).log" 2>&1 &
+  pids+=($!)
+done
+for pid in "${pids[@]}"; do
+  wait "$pid"
+done
 : > build/signoff_verdicts.txt
 for cfg in "$@"; do
   name=$(basename "$cfg" .toml)
   echo "== signoff run $cfg"
-  signoff run "$cfg" 2>&1 | tee "build/signoff_run.$name.log"
+  cat "build/signoff_run.$name.log"
   verdict=$(grep -E '^SIGNOFF (PASS|OPEN|PARTIAL|FAIL|ERROR)' "build/signoff_run.$name.log" | tail -n 1)
   echo "signoff run $cfg: ${verdict:-no verdict}" >> build/signoff_verdicts.txt
   case "$verdict" in
