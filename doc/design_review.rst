@@ -133,10 +133,10 @@ is the drawn core's netlist with its capacitances, simulated with the rest as sc
        bracketed the threshold, integrated without the charge tolerance the timing needs.
      - misleads; one own row missed
      - One tolerance set for every transient, the configuration's [spice] options (KLU,
-       chgtol = 1e-15, reltol = 1e-4: without reltol the block decks, which hold no XSPICE
-       device and so keep trtol = 7, timed the comparators up to 10 ns off); the gate-window
-       sweep brackets the threshold on both sides, and an unbracketed sweep is an error; the
-       comparator edges are saved.
+       chgtol = 1e-15, trtol = 1: the block decks hold no XSPICE device, so ngspice left them
+       trtol = 7, which timed the comparators up to 10 ns off); the gate-window sweep brackets
+       the threshold on both sides, and an unbracketed sweep is an error; the comparator edges
+       are saved. reltol = 1e-4 brackets every sweep but doubles the CI's CPU time.
      - own rows gate_window_lo, gate_window_hi, gate_window_monotonic at three corners
        (doc/notes/adc-gate-window-ss.md, doc/notes/adc-sim-tolerance.md)
    * - DR-15

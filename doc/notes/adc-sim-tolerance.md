@@ -40,5 +40,13 @@ hold a few fC.
 **Cost.** The start-up bench (whole ADC, 22.6 us) at tt took 3.8 CPU minutes with the first set,
 6.6 with chgtol = 1e-16 and 7.8 with reltol = 1e-4 (2.05x); its figures were the same in all three.
 
-**Fix.** `klu chgtol=1e-15 reltol=1e-4` in signoff/atilev.toml's [spice] options, for every bench.
-The whole CI's CPU time roughly doubles (doc/run_times.rst).
+**A whole CI with reltol = 1e-4** (local `.ci/run` of commit b2a8ae1, stopped after 46 minutes):
+step 6 / 6 clocks and 0 idle strobes, ripple 1 LSB and 0 strobes, at tt, ss and ff; offset at tt
+mean -0.03 LSB, -3 sigma -1.17, +3 sigma +1.11 (30 samples, schematic). Step took 112.8 CPU minutes
+for its three corners and ripple 75.8, against ~36 and ~28 with the set without reltol; the whole
+run was heading for ~110 minutes on 8 cores, against CI's limit of 120.
+
+**Fix.** `klu chgtol=1e-15 trtol=1` in the [spice] options of every configuration: the set the
+whole-ADC decks already had (ngspice's trtol = 1 with XSPICE), now for the block decks too. It
+costs the whole ADC nothing more, mends the gate window at ss and the comparators' timing, and
+leaves the gate window at tt unbracketed at code 62 (pending, with the reltol = 1e-4 figures).
