@@ -10,11 +10,36 @@ within one LSB of its code the Vernier converter stays off, so time-to-digital e
 only when the input moves; both converters share their slope, comparator delay and supply, so
 supply ripple from switching logic nearby cancels between them.
 
+Atilev has no feedback amplifier and no self-biased block: its bias is a cascode mirror of the
+reference current IS, enabled from the EN pin. After EN rises the logic waits five clocks beyond
+its enable synchroniser, so the first conversion starts 7.5 to 8.5 us after EN, once the bias
+lines have settled (~5 us at the slow corner); the start-up bench (`benches/startup.sp`, EN rising
+mid-run from a transient with the bias off) shows it at three corners.
+
+## Use
+
+This project needs `signoff` (the project's sign-off command, installed on its machines) besides
+ngspice, Verilator, Icarus Verilog, Magic, netgen, KLayout and the SKY130 kit under `$PDK_ROOT`.
+Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything
+that failed is on the pending list, `signoff/pending`.
+
+From a fresh clone:
+
+    make ramp     # the main job: the whole ADC on the typical ramp (four pieces in parallel);
+                  # prints the codes and writes build/ramp/ramp_codes.png (code against input)
+    make layout   # the drawn core, build/layout/atilev_core.gds
+    make test     # the tests: builds from source, runs the own tests, `signoff run` on every
+                  # configuration in signoff/, prints signoff/pending, run times and the verdicts
+
+`.ci/run` installs what the project uses and calls `make test`; its log ends with signoff's
+verdicts. `make crossings` runs each block's shortest bench at the crossings outside CI
+(doc/crossings.rst).
+
 ## Block diagram
 
 ```
  VIN --10k--> atilev_core (VTC: sampling gate, ~117 Cu of MIM, mirrored charging source, comparator;
- VREF ------>  DTC: the same structure, C_o + binary bank 32..1 Cu + C_r set by the code)
+ VREF ------>  DTC: the same structure, C_o + binary bank 32..1 Cu + C_r set by the code) [drawn]
                  | CMP_V, CMP_D
                  v
               atilev_tsub (arbiter -> SIGN_A; OR/NAND steering; 1.25 LSB_t gate -> GATE; TPV, TNV)
@@ -23,85 +48,105 @@ supply ripple from switching logic nearby cancels between them.
               atilev_vernier (7 fast + 7 slow current-starved cells, 7 time comparators -> THERM[7:1])
                  |
                  v
- CLK,RST,EN -> logic (rtl/atilev_logic.sv via d_cosim): decoder, accumulator, enable
+ CLK,RST,EN -> logic (rtl/atilev_logic.sv via d_cosim): enable wait, decoder, accumulator
                  | CODE[5:0], SIGN, STROBE pins; DB[5:0] back to the DTC; ENS to the phases
  atilev_phase: PH_S, PH_R, CHG from CLK      atilev_bias: NB, NC, PB, PC lines from IS (1 uA)
 ```
 
 Cells (one block a file, hand-written SPICE): `cells/atilev_bias.spice`, `atilev_phase`,
 `atilev_comp`, `atilev_capbank`, `atilev_core`, `atilev_dcell`, `atilev_tcomp`, `atilev_tsub`,
-`atilev_vernier`, and the top level `atilev_adc` (the benches include it).
+`atilev_vernier`, and the top level `atilev_adc` (the benches include it). The core is drawn by
+`layout/atilev_core.py` (doc/core_layout.png).
+
+## How the long benches run
+
+The whole ADC at transistor level costs ~25 s of CPU a conversion at tt with the common tolerance
+set (`klu chgtol=1e-15 trtol=1`, every configuration's [spice] options); reltol = 1e-4, which
+also brackets the gate window at tt, doubles that and would take CI past its 120 minutes
+(doc/notes/adc-sim-tolerance.md). So:
+
+- ramp (ramp_error, ramp_missing): the 128 us ramp runs as four overlapping pieces in parallel
+  (`tools/atilev_pieces.py ramp`, one ngspice thread each). Each piece enters from reset, holds its
+  start level for 8 clocks, then follows the ramp's own slope (0.6 V over 128 us) over ramp
+  conversions 0-33, 31-65, 63-97 and 95-128; the last holds 0.9 V for 5 clocks after. The first piece
+  is judged once tracked (its hold at 0.3 V is the ramp's own), the others from their third ramp
+  conversion, and codes count over the ramp conversions of all pieces.
+- power: the 20 kHz sine's two half periods and the DC input run as three pieces in parallel, each
+  from reset with the input at mid-scale; the sine's power is the mean of the two halves.
+- step, ripple and start-up are plain decks, cut to what their figures need.
+
+doc/run_times.rst gives each bench's wall and CPU time from the last CI run.
 
 ## Results
 
-Every figure below is from the schematic (hand-written transistor netlists with estimated wire
-loads; no block is drawn yet, so nothing is from an extracted layout, and no figure is from the
-model, which is not built). Run: `signoff run signoff/atilev.toml` in a clean clone of commit
-8c44e84 (`.ci/run`, 2026-12-20, 85 minutes), unless the row says otherwise. That run ended SIGNOFF
-FAIL, on the gate-window rows at ss only (footnote b), with both planted faults caught; the
-gate-window miss is listed in `signoff/pending` since. The rows, limits and corners are the
-specification's (`signoff/atilev.limits.toml`); "own" rows are this project's.
+Views: "schematic" is the hand-written transistor netlists with estimated wire loads; "extracted" is
+the drawn core's netlist with its wiring capacitance (Magic, "c"), simulated with the rest as
+schematic. No figure comes from the model, which is not built. signoff/atilev.toml simulates the
+core's schematic: the extracted core misses its levels (below), so offset and dnl are judged on the
+schematic and the core_layout item stays pending.
 
-| row | figure | limit | corners (result) | status |
-| --- | --- | --- | --- | --- |
-| ramp_error | worst \|code - ideal\| once tracked, 0.3 to 0.9 V over 128 us | <= 1 LSB | tt: 1 (126 of 137 tracked conversions one code below ideal, 11 equal) | met |
-| ramp_missing | codes never seen on that ramp | 0 | tt: 0 | met |
-| step_up | clocks to settle within 1 LSB, 0.4 to 0.8 V | <= 8 | tt 6, ss 6, ff 6 | met |
-| step_down | the same, 0.8 to 0.4 V | <= 8 | tt 6, ss 6, ff 6 | met |
-| step_idle | strobes while the input is within 1 LSB of the code | 0 | tt 0, ss 0, ff 0 | met |
-| ripple | worst \|code - ideal\|, 0.6 V, 30 mVpp at 100 kHz on VDD | <= 1 LSB | tt 0, ss 0, ff 0 (a) | met |
-| offset | VTC against DTC at mid-scale, 30 mismatch samples | mean +- 3 sigma within +-2 LSB | tt: mean -0.03, +3 sigma +1.08, -3 sigma -1.14 | met on the schematic; the extracted core is pending |
-| dnl | worst \|DNL\| of the 64 DTC start levels, 20 samples | <= 0.5 LSB | ss 0.046, ff 0.049 | met on the schematic; the extracted core is pending |
-| power | VDD + VREF + IS power, 20 kHz sine at -1 dBFS, with the logic | <= 50 uW | tt: 33.6 uW without the logic (c) | pending: the logic's share is not measured |
-| power_dc (stretch) | DC-input power over the sine's | <= 0.5 | tt: 0.94 without the logic (c) | printed only; not measured with the logic |
-| gate_window_lo (own) | lowest input offset from V(code) where GATE opens | >= 1.0 LSB | tt 1.15, ss below 0.9 (b), ff 1.05 | pending: missed at ss |
-| gate_window_hi (own) | highest such offset | <= 1.5 LSB | tt 1.15, ss 1.35, ff 1.35 | met |
-| gate_window_monotonic (own) | sweeps where GATE closes again | 0 | tt 0, ss 0, ff 0 | met |
-| logic_reset | logic outputs unknown after reset (Icarus) | 0 | 0 | met |
-| sndr, sndr_stretch, agreement | model figures | >= 32 dB, >= 34 dB, <= 0.5 LSB | - | pending: the model is not built |
-| logic_bench | failures of the bench around the model | 0 | - | pending: needs the model |
-| flow_route, flow_setup, flow_hold | the logic through OpenROAD | 0, >= 0 ns, >= 0 ns | - | pending: the flow is not built |
+Runs, all with one ngspice thread a run:
+- (A) the local `.ci/run` of commit 39b95c1 (clean clone, empty HOME, 2026-12-21), the sign-off's
+  own tolerance set `klu chgtol=1e-15 trtol=1`: the drawn core's `signoff run
+  signoff/atilev_core.toml` ended SIGNOFF OPEN; the whole ADC's run had not finished when this table
+  was written, so its figures are not quoted here (CI prints them, with the verdict, at the end of
+  its log).
+- (B) the local `.ci/run` of commit b2a8ae1 with `reltol=1e-4` added to that set, stopped after 46
+  minutes (doc/notes/adc-sim-tolerance.md): the step, ripple and offset figures below.
+- (C) `signoff sim signoff/atilev.toml BENCH --corner C` while designing, each named with its commit.
+  The whole-ADC decks hold XSPICE devices, for which ngspice sets trtol = 1 itself, so their runs
+  under the earlier set `klu chgtol=1e-15` integrate as under the final one; the block benches' runs
+  say which set they had.
 
-(a) The CI run's post script printed 1 at each corner: mid-scale, 0.6 V, is the edge between codes
-31 and 32, and the file's rounding put the input a picovolt below it. The measurement now keeps an
-input on a bin edge in the upper bin (tools/atilev_measure.py); the same waves then give 0.
-(b) In the CI run the gatewin bench's post script stopped at ss, as GATE never closed on one side;
-the measurement now prints a bound there, and `signoff sim signoff/atilev.toml gatewin --corner
-ss_1v71_0C` (schematic, after that change) gave the ss figures in the table. With VIN below V(code)
-(the DTC fires first) at codes 1 and 32, GATE was open at every offset down to 0.9 LSB, so the
-threshold lies below the sweep and 0.85 LSB is its bound (doc/notes/adc-gate-window-ss.md).
-The step bench's held residues (0.83 LSB) still left GATE closed there (step_idle = 0 at ss).
+| row | figure | limit | result | view, run | status |
+| --- | --- | --- | --- | --- | --- |
+| ramp_error | worst \|code - ideal\| once tracked, 0.3 to 0.9 V over 128 us (four pieces) | <= 1 LSB | tt: 1 (127 of 141 judged conversions one code below ideal) | schematic, C (benches as in 0067b6b) | met |
+| ramp_missing | codes never seen on the ramp's conversions | 0 | tt: 0 | schematic, C (as above) | met |
+| step_up | clocks to settle within 1 LSB, 0.4 to 0.8 V | <= 8 | tt 6, ss 6, ff 6 | schematic, B | met |
+| step_down | the same, 0.8 to 0.4 V | <= 8 | tt 6, ss 6, ff 6 | schematic, B | met |
+| step_idle | strobes while the input is within 1 LSB of the code | 0 | tt 0, ss 0, ff 0 | schematic, B | met |
+| ripple | worst \|code - ideal\|, mid-scale reached by tracking, 30 mVpp at 100 kHz on VDD | <= 1 LSB | tt 1, ss 1, ff 1 | schematic, B | met |
+| ripple_strobes (own) | strobes over the same two ripple periods | 0 | tt 0, ss 0, ff 0 | schematic, B | met |
+| offset | VTC against DTC at mid-scale, 30 mismatch samples | mean +- 3 sigma within +-2 LSB | tt: mean -0.03, -3 sigma -1.17, +3 sigma +1.11 | schematic, B | met on the schematic; on the extracted core mean -3.72, -3 sigma -5.58 (2f724e0): pending |
+| dnl | worst \|DNL\| of the 64 DTC start levels, 20 samples | <= 0.5 LSB | ss 0.046, ff 0.049 (first cut, commit 8c44e84) | schematic | met on the schematic; not run on the extracted core: pending |
+| dnl_nominal (own) | the same without mismatch, the bank fault's target | <= 0.5 LSB | tt 0.0079; with the bank-bit fault 16.0 | schematic, C (2f724e0) | met |
+| power | VDD + VREF + IS power, 20 kHz sine at -1 dBFS, with the logic | <= 50 uW | tt: 34.1 uW without the logic | schematic, C (abd71e7) | pending: the logic's share is not measured |
+| power_dc (stretch) | DC-input power over the sine's | <= 0.5 | tt: 0.94 without the logic | schematic, C (as above) | printed only; not measured with the logic |
+| startup_clocks (own) | clocks from EN (bias off before) until within 1 LSB, input 0.75 V | <= 18 | tt 10, ss 10, ff 10 | schematic, C (61486aa, abd71e7) | met |
+| startup_wrong_moves (own) | conversions moving away from the input in that run | 0 | tt 0, ss 0, ff 0 | schematic, C (as above) | met |
+| gate_window_lo (own) | lowest input offset from V(code) where GATE opens | >= 1.0 LSB | ss 1.15 (61486aa); tt unbracketed at code 62; with reltol=1e-4: tt 1.25, ss 1.15, ff 1.15 (abd71e7) | schematic, C | pending at tt |
+| gate_window_hi (own) | highest such offset | <= 1.5 LSB | ss 1.45 (61486aa); with reltol=1e-4: tt 1.35, ss 1.35, ff 1.25 (abd71e7) | schematic, C | pending at tt |
+| gate_window_monotonic (own) | sweeps where GATE closes again | 0 | ss 0; tt 1 (code 62); with reltol=1e-4: 0 at every corner | schematic, C | pending at tt |
+| gate_g_lo, gate_g_hi (own) | the time subtractor's gate g, both signs | 1.05 to 1.45 LSB_t | tt 1.275 / 1.280, ss 1.323 / 1.296, ff 1.204 / 1.193 | schematic, C (01e1121, trtol 7) | met |
+| vernier_threshold_error (own) | worst \|threshold k - k\| of the Vernier | <= 0.5 LSB_t | tt 0.164, ss 0.390, ff 0.424 | schematic, C (01e1121, trtol 7) | met |
+| bias_compliance, bias_source_current, bias_np_ratio, bias_settle (own) | the bias lines, loaded with every block's gates | >= 1.12 V; 2.85 to 3.6 uA; 0.97 to 1.03; <= 7 us | tt 1.445 V, 3.038 uA, 1.0019, 4.99 us; ss 1.375, 3.012, 1.0020, 5.03; ff 1.511, 3.058, 1.0016, 5.03 | schematic, C (0f2d09f) | met |
+| phase_t_no_rise, phase_t_no_fall, phase_chg_hold, phase_ens_low (own) | the phases' non-overlap, CHG after CLK, ENS low | 2 to 5 ns; 2 to 5 ns; >= 5 ns; held | tt 3.17, 3.07, 11.1 ns; ss 4.31, 4.09, 14.1; ff 2.79, 2.57, 9.3; held at each | schematic, C (0f2d09f) | met |
+| logic_reset | logic outputs unknown after reset (Icarus) | 0 | 0 | RTL, A (make logic) | met |
+| levels_c0, levels_c32, levels_c63 (drawn core, own) | balance levels against their bin centres | within +-0.15 LSB | tt -2.25 / -3.70 / -4.76, ss -1.78 / -2.96 / -3.82, ff -2.93 / -4.73 / -6.03 | extracted, A | pending: ~45 fF of top-plate wiring that does not follow the MIM corner |
+| drc, lvs, pex (drawn core) | both decks, netgen, Magic "c" | clean, match | clean, 357 devices and 22 ports, 3522 fF of wiring | extracted, A | met |
+| sndr, sndr_stretch, agreement | model figures | >= 32 dB, >= 34 dB, <= 0.5 LSB | - | - | pending: the model is not built |
+| logic_bench | failures of the bench around the model | 0 | - | - | pending: needs the model |
+| flow_route, flow_setup, flow_hold | the logic through OpenROAD | 0, >= 0 ns, >= 0 ns | - | - | pending: the flow is not built |
 
-(c) From `signoff sim signoff/atilev.toml power --corner tt_1v80_27C` after the CI run (whose
-30-minute default limit stopped this bench): everything but the logic, which runs in d_cosim and
-draws nothing; the bench prints it as analog_uw and analog_dc_ratio. The tails, sources and bias
-run all the time, so a DC input saves only the time blocks' and drivers' share.
+Planted faults: the bank bits 4 and 3 swapped (schematic and layout script; dnl_nominal reads 16.0
+LSB), the logic's reset forgetting sign (logic_reset), and one bank unit's bottom plate strapped to
+the neighbouring bit in the layout script (LVS); run A caught the layout fault.
 
-Block figures from the own benches (levels, gate) at the three corners are in doc/blocks.rst; the
-ramp's code against its input is doc/ramp_codes.png. What is not met or not built is listed in
-`signoff/pending`, and CI prints it.
-
-## Use
-
-This project needs `signoff` (the project's sign-off command, installed on its machines) besides
-ngspice, Verilator, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. Only a run whose last
-line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the
-pending list, `signoff/pending`.
-
-From a fresh clone:
-
-    make ramp     # the main job: the whole ADC on the typical ramp; prints the codes and
-                  # writes build/ramp/ramp_codes.png (code against input)
-    make test     # the tests: builds from source, runs the own tests, `signoff run` on
-                  # signoff/atilev.toml, and prints signoff/pending
-
-`.ci/run` installs what the project uses and calls `make test`.
+At the crossings outside CI (doc/crossings.rst, commit e70e873) the bias and phases meet every own
+row; the gate and the Vernier miss theirs at slow-hot, fast-hot at 1.71 V and fast-cold at 1.89 V,
+as their steps follow temperature where the charging source does not
+(doc/notes/crossing-time-temperature.md). What is not met or not built is listed in
+`signoff/pending`, and CI prints it. The ramp's code against its input is doc/ramp_codes.png.
 
 ## Layout of the repository
 
 - `cells/` the blocks; `benches/` the ngspice decks; `rtl/` the logic and its d_cosim wrapper;
-  `tools/` the measurement code (`atilev_measure.py`) and plots; `tests/` the own tests
-  (`tests/test_measure.py`, `tests/logic/`) and planted faults (`tests/faults/`).
-- `signoff/atilev.toml` the configuration (kind models), which includes the locked limits
-  `signoff/atilev.limits.toml` and one part file a group of blocks; `signoff/pending` the open items.
-- `doc/` the design review table, run times, block figures and the notes on design failures.
+  `layout/` the core's layout script; `tools/` the measurement code (`atilev_measure.py`), the
+  piece runner (`atilev_pieces.py`), run times and plots; `tests/` the own tests
+  (`tests/test_measure.py`, `tests/test_run_times.py`, `tests/logic/`) and planted faults
+  (`tests/faults/`); `crossings/` the crossing corners, outside CI.
+- `signoff/atilev.toml` the configuration of the whole (kind models), which includes the locked
+  limits `signoff/atilev.limits.toml` and one part file a group of blocks; `signoff/atilev_core.toml`
+  the drawn core alone (kind analog); `signoff/pending` the open items.
+- `doc/` the design review table, run times, crossings, the core's layout and the notes on design
+  failures.
