@@ -75,7 +75,7 @@ also brackets the gate window at tt, doubles that and would take CI past its 120
   from reset with the input at mid-scale; the sine's power is the mean of the two halves.
 - step, ripple and start-up are plain decks, cut to what their figures need.
 
-doc/run_times.rst gives each bench's wall and CPU time from the last CI run.
+doc/run_times.rst gives the benches' wall and CPU times measured here; every CI log ends with its own.
 
 ## Results
 
@@ -136,7 +136,7 @@ At the crossings outside CI (doc/crossings.rst, commit e70e873) the bias and pha
 row; the gate and the Vernier miss theirs at slow-hot, fast-hot at 1.71 V and fast-cold at 1.89 V,
 as their steps follow temperature where the charging source does not
 (doc/notes/crossing-time-temperature.md). What is not met or not built is listed in
-`signoff/pending`, and CI prints it. The ramp's code against its input is doc/ramp_codes.png.
+`signoff/pending`, and CI prints it. The ramp's judged codes against their inputs are doc/ramp_codes.png (the ramp row's run C).
 
 ## Layout of the repository
 
