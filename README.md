@@ -117,8 +117,8 @@ Runs, all with one ngspice thread a run:
 | gate_window_lo (own) | lowest input offset from V(code) where GATE opens | >= 1.0 LSB | ss 1.15 (61486aa); tt unbracketed at code 62; with reltol=1e-4: tt 1.25, ss 1.15, ff 1.15 (abd71e7) | schematic, C | pending at tt |
 | gate_window_hi (own) | highest such offset | <= 1.5 LSB | ss 1.45 (61486aa); with reltol=1e-4: tt 1.35, ss 1.35, ff 1.25 (abd71e7) | schematic, C | pending at tt |
 | gate_window_monotonic (own) | sweeps where GATE closes again | 0 | ss 0; tt 1 (code 62); with reltol=1e-4: 0 at every corner | schematic, C | pending at tt |
-| gate_g_lo, gate_g_hi (own) | the time subtractor's gate g, both signs | 1.05 to 1.45 LSB_t | tt 1.275 / 1.280, ss 1.323 / 1.296, ff 1.204 / 1.193 | schematic, C (01e1121, trtol 7) | met |
-| vernier_threshold_error (own) | worst \|threshold k - k\| of the Vernier | <= 0.5 LSB_t | tt 0.164, ss 0.390, ff 0.424 | schematic, C (01e1121, trtol 7) | met |
+| gate_g_lo, gate_g_hi (own) | the time subtractor's gate g, both signs | 1.05 to 1.45 LSB_t | tt 1.267 / 1.291, ss 1.303 / 1.335, ff 1.200 / 1.228 | schematic, A | met |
+| vernier_threshold_error (own) | worst \|threshold k - k\| of the Vernier | <= 0.5 LSB_t | ff 0.255 (C, 0039df1, the final set); tt 0.164, ss 0.390, ff 0.424 with trtol 7 (C, 01e1121) | schematic | met; tt and ss not yet run with the final set |
 | bias_compliance, bias_source_current, bias_np_ratio, bias_settle (own) | the bias lines, loaded with every block's gates | >= 1.12 V; 2.85 to 3.6 uA; 0.97 to 1.03; <= 7 us | tt 1.445 V, 3.038 uA, 1.0019, 4.99 us; ss 1.375, 3.012, 1.0020, 5.03; ff 1.511, 3.058, 1.0016, 5.03 | schematic, C (0f2d09f) | met |
 | phase_t_no_rise, phase_t_no_fall, phase_chg_hold, phase_ens_low (own) | the phases' non-overlap, CHG after CLK, ENS low | 2 to 5 ns; 2 to 5 ns; >= 5 ns; held | tt 3.17, 3.07, 11.1 ns; ss 4.31, 4.09, 14.1; ff 2.79, 2.57, 9.3; held at each | schematic, C (0f2d09f) | met |
 | logic_reset | logic outputs unknown after reset (Icarus) | 0 | 0 | RTL, A (make logic) | met |
