@@ -40,6 +40,11 @@ gatewin, tt                      C, 61486aa, trtol = 1                          
 step, three corners              B (reltol = 1e-4)                                112.8 min CPU
 ripple, three corners            B (reltol = 1e-4)                                75.8 min CPU
 offset, 30 samples               B (reltol = 1e-4)                                35.3 min wall
+ripple, tt / ss / ff             A, 39b95c1, whole sign-off run                  23.6 / 24.2 /
+                                                                                  22.1 min CPU,
+                                                                                  ~38 min wall
+step, ff                         A, whole sign-off run                            38.1 min CPU,
+                                                                                  38 min wall
 atilev_core.toml whole (DRC,     A                                                18 min wall,
 LVS, pex, levels at three                                                         the levels'
 corners on the extracted core,                                                    three runs
@@ -51,6 +56,12 @@ Runs: (A) the local ``.ci/run`` of commit 39b95c1, clean clone, empty HOME (2026
 wall time and each of its benches' times are the ones its own log prints. (B) the local ``.ci/run``
 of commit b2a8ae1 with ``reltol=1e-4`` added, stopped after 46 minutes. (C) ``signoff sim`` while
 designing.
+
+In run A the ripple and step decks took more than twice their CPU time on an idle machine
+(ripple at tt 9.3 min in run C): with ~18 ngspice processes on 8 cores that share their caches
+and hyperthreads, each process's own CPU time grows too. Step at tt and ss then ran past that
+commit's 40-minute guard and were stopped, and the Vernier's 10-minute guard was as short; the
+guards are now 90 and 45 minutes, sized for the whole run, not for one bench alone.
 
 From these, the whole ADC costs ~25 s of CPU a converting clock at tt with the final set and
 about twice that with reltol = 1e-4 (start-up at tt: 3.8 against 7.8 CPU minutes). The sign-off

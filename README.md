@@ -88,9 +88,10 @@ schematic and the core_layout item stays pending.
 Runs, all with one ngspice thread a run:
 - (A) the local `.ci/run` of commit 39b95c1 (clean clone, empty HOME, 2026-12-21), the sign-off's
   own tolerance set `klu chgtol=1e-15 trtol=1`: the drawn core's `signoff run
-  signoff/atilev_core.toml` ended SIGNOFF OPEN; the whole ADC's run had not finished when this table
-  was written, so its figures are not quoted here (CI prints them, with the verdict, at the end of
-  its log).
+  signoff/atilev_core.toml` ended SIGNOFF OPEN; in the whole ADC's run, still going when this table
+  was written, ripple, step at ff and gate g had finished (quoted below), and step at tt and ss ran
+  past that commit's 40-minute guard, since raised (doc/run_times.rst). CI prints every figure and
+  the verdict at the end of its log.
 - (B) the local `.ci/run` of commit b2a8ae1 with `reltol=1e-4` added to that set, stopped after 46
   minutes (doc/notes/adc-sim-tolerance.md): the step, ripple and offset figures below.
 - (C) `signoff sim signoff/atilev.toml BENCH --corner C` while designing, each named with its commit.
@@ -102,11 +103,11 @@ Runs, all with one ngspice thread a run:
 | --- | --- | --- | --- | --- | --- |
 | ramp_error | worst \|code - ideal\| once tracked, 0.3 to 0.9 V over 128 us (four pieces) | <= 1 LSB | tt: 1 (127 of 141 judged conversions one code below ideal) | schematic, C (benches as in 0067b6b) | met |
 | ramp_missing | codes never seen on the ramp's conversions | 0 | tt: 0 | schematic, C (as above) | met |
-| step_up | clocks to settle within 1 LSB, 0.4 to 0.8 V | <= 8 | tt 6, ss 6, ff 6 | schematic, B | met |
-| step_down | the same, 0.8 to 0.4 V | <= 8 | tt 6, ss 6, ff 6 | schematic, B | met |
-| step_idle | strobes while the input is within 1 LSB of the code | 0 | tt 0, ss 0, ff 0 | schematic, B | met |
-| ripple | worst \|code - ideal\|, mid-scale reached by tracking, 30 mVpp at 100 kHz on VDD | <= 1 LSB | tt 1, ss 1, ff 1 | schematic, B | met |
-| ripple_strobes (own) | strobes over the same two ripple periods | 0 | tt 0, ss 0, ff 0 | schematic, B | met |
+| step_up | clocks to settle within 1 LSB, 0.4 to 0.8 V | <= 8 | tt 6, ss 6, ff 6 | schematic, B; ff also A (6) | met |
+| step_down | the same, 0.8 to 0.4 V | <= 8 | tt 6, ss 6, ff 6 | schematic, B; ff also A (6) | met |
+| step_idle | strobes while the input is within 1 LSB of the code | 0 | tt 0, ss 0, ff 0 | schematic, B; ff also A (0) | met |
+| ripple | worst \|code - ideal\|, mid-scale reached by tracking, 30 mVpp at 100 kHz on VDD | <= 1 LSB | tt 1, ss 1, ff 1 | schematic, A and B | met |
+| ripple_strobes (own) | strobes over the same two ripple periods | 0 | tt 0, ss 0, ff 0 | schematic, A and B | met |
 | offset | VTC against DTC at mid-scale, 30 mismatch samples | mean +- 3 sigma within +-2 LSB | tt: mean -0.03, -3 sigma -1.17, +3 sigma +1.11 | schematic, B | met on the schematic; on the extracted core mean -3.72, -3 sigma -5.58 (2f724e0): pending |
 | dnl | worst \|DNL\| of the 64 DTC start levels, 20 samples | <= 0.5 LSB | ss 0.046, ff 0.049 (first cut, commit 8c44e84) | schematic | met on the schematic; not run on the extracted core: pending |
 | dnl_nominal (own) | the same without mismatch, the bank fault's target | <= 0.5 LSB | tt 0.0079; with the bank-bit fault 16.0 | schematic, C (2f724e0) | met |
