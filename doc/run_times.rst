@@ -60,8 +60,9 @@ designing.
 In run A the ripple and step decks took more than twice their CPU time on an idle machine
 (ripple at tt 9.3 min in run C): with ~18 ngspice processes on 8 cores that share their caches
 and hyperthreads, each process's own CPU time grows too. Step at tt and ss then ran past that
-commit's 40-minute guard and were stopped, and the Vernier's 10-minute guard was as short; the
-guards are now 90 and 45 minutes, sized for the whole run, not for one bench alone.
+commit's 40-minute guard, the ramp's four pieces past its 45 (after ~16 CPU minutes each) and
+the Vernier at ss and ff past its 10, and were stopped; the guards are now 90, 100 and 45
+minutes, sized for the whole run, not for one bench alone.
 
 From these, the whole ADC costs ~25 s of CPU a converting clock at tt with the final set and
 about twice that with reltol = 1e-4 (start-up at tt: 3.8 against 7.8 CPU minutes). The sign-off

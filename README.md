@@ -89,8 +89,8 @@ Runs, all with one ngspice thread a run:
 - (A) the local `.ci/run` of commit 39b95c1 (clean clone, empty HOME, 2026-12-21), the sign-off's
   own tolerance set `klu chgtol=1e-15 trtol=1`: the drawn core's `signoff run
   signoff/atilev_core.toml` ended SIGNOFF OPEN; in the whole ADC's run, still going when this table
-  was written, ripple, step at ff and gate g had finished (quoted below), and step at tt and ss ran
-  past that commit's 40-minute guard, since raised (doc/run_times.rst). CI prints every figure and
+  was written, ripple, step at ff and gate g had finished (quoted below), and step at tt and ss, the ramp
+  and the Vernier ran past that commit's wall-time guards, since raised (doc/run_times.rst). CI prints every figure and
   the verdict at the end of its log.
 - (B) the local `.ci/run` of commit b2a8ae1 with `reltol=1e-4` added to that set, stopped after 46
   minutes (doc/notes/adc-sim-tolerance.md): the step, ripple and offset figures below.
