@@ -76,4 +76,4 @@ crossings:
 	crossings/run.sh
 
 clean:
-	rm -rf $(RTL_OUT) $(BUILD)/tests/logic
+	rm -rf $(RTL_OUT) $(BUILD)/tests/logic $(BUILD)/layout
