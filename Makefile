@@ -56,7 +56,7 @@ ramp: cosim
 	cp $(RAMP_DIR)/codes.csv $(BUILD)/ramp/ramp_codes.csv
 	column -s, -t $(BUILD)/ramp/ramp_codes.csv
 	python3 tools/plot_ramp.py $(BUILD)/ramp/ramp_codes.csv $(BUILD)/ramp/ramp_codes.png \
-		"Atilev ramp, schematic, tt 1.8 V 27 C"
+		"Atilev ramp, extracted core, tt 1.8 V 27 C"
 
 pytest:
 	python3 -m pytest -q tests

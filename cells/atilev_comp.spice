@@ -9,7 +9,7 @@ XT1 t1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.5
 XT2 t2 EN t1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * cascodes keep the tail's output resistance
 XT3 tail NC t2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
-CWT tail VSS 1f $ * WIRE: pair's sources to tail, ~20 um
+CWT tail VSS 20f $ * WIRE: pair's sources, bleeder and cascode on one bus, ~30 um
 
 * ---- INPUT PAIR ----
 * 20 um^2 each, moderate inversion at 1 uA
@@ -22,16 +22,17 @@ XM2B VDD INN tail VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps
 * lvt, long and narrow: low offset within the pair's headroom at 1.71 V
 XM3 d1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XM4 o1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
-CWD1 d1 VSS 1f $ * WIRE: mirror gate across the pair, ~20 um
-CWO1 o1 VSS 1f $ * WIRE: first-stage output to stage 2, ~20 um
+CWD1 d1 VSS 15f $ * WIRE: pair drains to mirror and enable, ~30 um
+CWO1 o1 VSS 10f $ * WIRE: pair drains to load and stage 2, ~25 um
 
 * ---- STAGE 2 ----
-* weak PMOS: trips close to o1's rest, so o1 swings little
-XM5 o2 o1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS1 s1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS2 s2 EN s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS3 o2 NC s2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-CWO2 o2 VSS 0.5f $ * WIRE: stage 2 to inverter, ~10 um
+* weak PMOS: trips close to o1's rest, so o1 swings little; 0.84 wide against its spread
+XM5 o2 o1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* two sink units (2 uA): o2 slews past the inverter's spread in a few ns
+XS1 s1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+XS2 s2 EN s1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS3 o2 NC s2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+CWO2 o2 VSS 10f $ * WIRE: stage 2, enable and inverter, ~20 um
 * EN low: o2 and d1 pulled up, OUT low, no current
 XEN1 o2 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XEN2 d1 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -15,6 +15,8 @@ XKVP top_v CHGB ramp_v VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 CWRV ramp_v VSS 3f $ * WIRE: ramp node, source to comparator, ~60 um
 * ramp-node reset
 XRV ramp_v PH_R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ramp-node trim: a fixed charge that balances the DTC top plate's fixed wiring across MIM corners
+XTV VSS ramp_v VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- VTC SOURCE ----
 * three units, 203 um^2 at Vov ~0.3 V: sigma(dI/I) ~0.4%
@@ -42,8 +44,8 @@ XAV cv CHG VSS VSS VDD VDD CMP_V sky130_fd_sc_hd__and2_1
 
 * ---- VTC BOTTOM PLATES ----
 * held at VSS by one unit stub a MIM unit, like the DTC's
-XDVN bp_v VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=117
-XDVP bp_v VDD VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=117
+XDVN bp_v VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=113
+XDVP bp_v VDD VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=113
 
 * ---- DTC ----
 * reset gate: a copy of the sampling gate, so both top plates carry equal C_s
@@ -80,8 +82,8 @@ XAD cd CHG VSS VSS VDD VDD CMP_D sky130_fd_sc_hd__and2_1
 XDON bp_o CHGB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=33
 XDOP bp_o CHGB VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=33
 * C_r: always VSS
-XDRN bp_r VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=22
-XDRP bp_r VDD VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=22
+XDRN bp_r VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=19
+XDRP bp_r VDD VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=19
 * code bits: NAND(CHG, DBk), then the VREF inverter
 XNA5 CHG DB5 VSS VSS VDD VDD nb5 sky130_fd_sc_hd__nand2_1
 XNA4 CHG DB4 VSS VSS VDD VDD nb4 sky130_fd_sc_hd__nand2_1

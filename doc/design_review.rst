@@ -66,8 +66,10 @@ is the drawn core's netlist with its capacitances, simulated with the rest as sc
        DNL at ff, up to 0.74 LSB with mixed signs.
      - blocks dnl at ff
      - Every bank unit has the same bottom-plate connection, so the bank scales by count.
-     - row dnl on the schematic; own row dnl_nominal (tt, every code's start level, the bank-bit
-       fault's target); dnl on the extracted core not run yet (pending core_layout)
+     - row dnl on the extracted core (20 samples at ss and ff, the 64 levels built from the bit
+       weights, benches/dnl.sp); own rows dnl_nominal (tt, all 64 codes measured, the bank-bit
+       fault's target) and dnl_superposition (the DNL from the bit weights against the DNL
+       measured, tt) on benches/dnl_sweep.sp
    * - DR-7
      - The SNDR budget had no margin, and the 1.25 LSB dead-band alone gives 33.8 dB.
      - costs margin; stretch out of reach
@@ -97,9 +99,13 @@ is the drawn core's netlist with its capacitances, simulated with the rest as sc
      - C_s <= 0.5% of C_T, with its estimate in the schematic before the array is drawn.
      - the core's schematic carries C_s ~0.54 Cu (0.46% of C_T: a 2 fF ``* WIRE`` top-plate load
        and the switch junctions) and sizes C_o and C_r with it; own bench ``levels`` at ss and ff.
-       The drawn core (layout/atilev_core.py) extracts ~45 fF of top-plate wiring that does not
-       follow the MIM corner, 4% of C_T: the case holds on the extracted core (levels -1.8 to -6 LSB
-       at three corners, pending rows atilev_core:spec:levels_*; doc/notes/layout-top-plate-parasitic.md)
+       The drawn core (layout/atilev_core.py) extracts ~47 fF (VTC) and ~42 fF (DTC) of top-plate
+       wiring that does not follow the MIM corner, 4% of C_T, and no route of the top plate came
+       smaller (doc/notes/layout-top-plate-parasitic.md): the case holds. A fixed charge on the
+       VTC's ramp node (an nfet's gate) balances the DTC's share, so the tilt centres on mid-range;
+       with the counts fitted at tt the levels of the extracted core are within 0.06 LSB at tt, up
+       to +0.35 at ss and +0.48 at ff (own rows levels_c0, levels_c32, levels_c63 in
+       signoff/atilev_core.toml; levels_c0 and levels_c63 pending at ss and ff)
    * - DR-11
      - Enable start-up: PB carries ~5 pF of source gates slewed by 1 uA, so after EN the bias lines
        settle in ~4-5 us at ss, while the logic ran its first conversion 1.5-2.5 us after EN; no
@@ -124,7 +130,10 @@ is the drawn core's netlist with its capacitances, simulated with the rest as sc
      - erodes margin; likely fails own rows once drawn
      - Every routed node of a block that stays schematic carries an estimated load with its
        route length (``* WIRE`` in the cells and at the top level); lc retuned with them; the
-       drawn core's own wires come from its extraction.
+       drawn core's own wires come from its extraction. There the comparators' inner nodes came
+       out at 10 to 20 fF against 0.5 to 1 fF estimated: their delay rose from 18 to 48 ns and
+       the offset sigma from 0.38 to 0.73 LSB. Their row was compacted and stage 2 given 2 uA
+       (doc/notes/core-comp-offset-extracted.md); the schematic's estimates follow the extraction.
      - own rows gate_window_lo, gate_window_hi, gate_window_monotonic and the gate and Vernier
        block rows at three corners; own row on the levels bench of the extracted core
    * - DR-14
@@ -147,5 +156,7 @@ is the drawn core's netlist with its capacitances, simulated with the rest as sc
        from reset and held 8 clocks at its start level, judged from its third ramp conversion
        (the first piece once tracked); the power bench runs the sine's two half periods and the
        DC input as three pieces; step and ripple records cut; the bank-bit fault aims at a nominal
-       row at tt.
+       row at tt; the dnl row's 40 samples build the 64 levels from the bit weights (8 codes a run
+       instead of 64, ~8x less CPU; doc/notes/core-dnl-bit-weights.md); the two sign-off runs
+       share the cores 1 : 3 instead of each taking all of them.
      - doc/run_times.rst (each bench's wall and CPU time from the CI run)

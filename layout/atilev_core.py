@@ -77,9 +77,9 @@ def contacts(cx, y0, y1, net, row, via_y, tap=False):
     stub(net, row, cx, via_y)
 
 
-def mos(x, y, typ, nets, w, l, nf, row):
+def mos(x, y, typ, nets, w, l, nf, row, tap=True):
     """fingers along x from (x, y); nets = (a, gate, b, body); columns alternate a, b, a, ...
-    returns the right edge of the diffusion"""
+    tap: a body tap on the left; returns the right edge of the diffusion"""
     a, gt, b, body = nets
     well, imp, timp, vt = TYPES[typ]
     xr = x + (nf + 1) * SD + nf * l
@@ -104,16 +104,17 @@ def mos(x, y, typ, nets, w, l, nf, row):
     stub(gt, row, gcx, via_y)
     # body taps: on the left, and on the right of a long device
     th = max(w, 0.42)
-    taps = [x - 2.0]
+    taps = [x - 2.0] if tap else []
     if xr - x > 8.0:
         taps.append(xr + 1.4)
     for tx in taps:
         rect("tap", tx, y, tx + 0.6, y + th)
         rect(timp, tx - 0.125, y - 0.125, tx + 0.725, y + th + 0.125)
         contacts(tx + 0.3, y, y + th, body, row, via_y, tap=True)
-    xe = max(xr, taps[-1] + 0.6)
+    xe = max(xr, taps[-1] + 0.6) if taps else xr
     if well:
-        wells.setdefault((body, row), []).append((x - 2.18, y - 0.18, xe + 0.18, y + th + 0.18))
+        wl = x - 2.18 if tap else x - 1.1
+        wells.setdefault((body, row), []).append((wl, y - 0.18, xe + 0.18, y + th + 0.18))
     if vt:
         rect(vt, x - 0.18, y - 0.18, xr + 0.18, y + w + 0.18)
     return xe
@@ -128,8 +129,8 @@ TRACKS = ["bp_v", "bp_o", "bp_r", "bp5", "bp4", "bp3", "bp2", "bp1", "bp0", "VSS
 NC, NR = 20, 12              # inner slots
 ROWS_V = {0, 3, 4, 7, 8, 11}  # ABBA by rows: VTC rows, the rest DTC
 # unit counts: VTC and C_r full units and the size of each one's fractional unit (um)
-NV, NRF = 116, 21
-FRAC = {"bp_v": 1.76, "bp_o": 1.37, "bp_r": 1.01}
+NV, NRF = 112, 18
+FRAC = {"bp_v": 1, "bp_o": 1.37, "bp_r": 2.2}
 XA = 0.0
 
 
@@ -282,27 +283,27 @@ N, P, PL, PH = "nfet_01v8", "pfet_01v8", "pfet_01v8_lvt", "pfet_01v8_hvt"
 
 
 def comp(p, inp, out):
-    """atilev_comp's devices; p prefixes inner nets"""
+    """atilev_comp's devices; p prefixes inner nets; o1, o2 and d1 kept short"""
     t = lambda n: p + n
     return [
         ("T1", N, (t("t1"), "NB", "VSS", "VSS"), 2, 8, 2),
         ("T2", N, (t("t2"), "EN", t("t1"), "VSS"), 2, 0.15, 1),
         ("T3", N, (t("tail"), "NC", t("t2"), "VSS"), 2, 1, 2),
+        ("M2B", N, ("VDD", "VREF", t("tail"), "VSS"), 1, 2, 1),
         ("M1a", N, (t("d1"), inp, t("tail"), "VSS"), 4, 2.5, 1),
         ("M2a", N, (t("o1"), "VREF", t("tail"), "VSS"), 4, 2.5, 1),
         ("M2b", N, (t("o1"), "VREF", t("tail"), "VSS"), 4, 2.5, 1),
         ("M1b", N, (t("d1"), inp, t("tail"), "VSS"), 4, 2.5, 1),
-        ("M2B", N, ("VDD", "VREF", t("tail"), "VSS"), 1, 2, 1),
+        ("EN2", P, (t("d1"), "EN", "VDD", "VDD"), 0.42, 0.15, 1),
         ("M3", PL, (t("d1"), t("d1"), "VDD", "VDD"), 0.6, 4, 1),
         ("M4", PL, (t("o1"), t("d1"), "VDD", "VDD"), 0.6, 4, 1),
-        ("M5", P, (t("o2"), t("o1"), "VDD", "VDD"), 0.42, 1, 1),
+        ("M5", P, (t("o2"), t("o1"), "VDD", "VDD"), 0.84, 1, 1),
         ("EN1", P, (t("o2"), "EN", "VDD", "VDD"), 0.42, 0.15, 1),
-        ("EN2", P, (t("d1"), "EN", "VDD", "VDD"), 0.42, 0.15, 1),
         ("M6", P, (out, t("o2"), "VDD", "VDD"), 0.84, 0.15, 1),
-        ("S1", N, (t("s1"), "NB", "VSS", "VSS"), 2, 8, 1),
-        ("S2", N, (t("s2"), "EN", t("s1"), "VSS"), 1, 0.15, 1),
-        ("S3", N, (t("o2"), "NC", t("s2"), "VSS"), 2, 1, 1),
+        ("S3", N, (t("o2"), "NC", t("s2"), "VSS"), 2, 1, 2),
         ("M7", N, (out, t("o2"), "VSS", "VSS"), 0.42, 0.15, 1),
+        ("S2", N, (t("s2"), "EN", t("s1"), "VSS"), 2, 0.15, 1),
+        ("S1", N, (t("s1"), "NB", "VSS", "VSS"), 2, 8, 2),
     ]
 
 
@@ -354,6 +355,7 @@ row0_v = [
     ("KVN", N, ("ramp_v", "CHG", "top_v", "VSS"), 1, 0.15, 1),
     ("SVP", PL, ("VIN", "PH_SB", "top_v", "VDD"), 0.84, 0.35, 1),
     ("SVN", N, ("VIN", "PH_S", "top_v", "VSS"), 0.42, 0.15, 1),
+    ("TV", N, ("VSS", "ramp_v", "VSS", "VSS"), 2, 2.2, 1),
 ]
 row1_d = comp("xcmd_", "ramp_d", "cd") + and2("xad_", "cd", "CHG", "CMP_D")
 row1_v = (comp("xcmv_", "ramp_v", "cv") + and2("xav_", "cv", "CHG", "CMP_V"))[::-1]
@@ -417,14 +419,27 @@ def twin(n):
     return n
 
 
+# tracks of the source rows, mirrored about VDD so that each VTC net's neighbours are its twin's
+ORDER = {
+    2: ["CHG", "CHGB", "PC", "VSS", None, "pcgx_v", "sv", "pcg_v", "ramp_v", "VDD", "ramp_d", "pcg_d",
+        "sd", "pcgx_d"],
+    3: ["sv", "VDD", "sd", None, None, "PB"],
+}
 row_idx = []
 for r, ns in enumerate(row_nets):
+    if r in ORDER:
+        assert set(ORDER[r]) - {None} == set(ns), (r, ns)
+        row_idx.append({n: ORDER[r].index(n) for n in ns})
+        continue
     keys = []
     for n in ns:
         k = twin(n) if r in (0, 1) else n
         if k not in keys:
+            quiet = r == 1 and k in ("xcmd_o1", "xcmd_o2", "xcmd_d1")
+            if quiet and keys and keys[-1] is not None:
+                keys.append(None)    # the comparators' slow nodes between free tracks
             keys.append(k)
-            if r == 0 and k == "top_d":
+            if (r == 0 and k == "top_d") or quiet:
                 keys.append(None)    # a free track below the top plates
     row_idx.append({n: keys.index(twin(n) if r in (0, 1) else n) for n in ns})
 
@@ -434,20 +449,35 @@ GAP = 2.8
 XC = (x_left + x_right) / 2   # the floorplan's axis: each converter's half mirrors the other's
 
 
+COMPACT = {1}      # rows whose devices share one body tap a run of like devices
+GAP_C = 1.3        # diffusion to the next gate contact, in such a run
+
+
 def place(devs, x, r, draw=True):
     """devices left to right from x; returns the right end of the last one"""
     prev = None
-    xe = x
+    pkey = None
+    xe = None
+    last_tap = x
     for d in devs:
         body = d[2][3]
+        key = (TYPES[d[1]][0], body)
+        tap = not (r in COMPACT and key == pkey)
+        if not tap:
+            # latch-up: every diffusion within 15 um of its tap
+            tap = xe + GAP_C + (d[5] + 1) * SD + d[5] * d[4] - last_tap > 13.0
+        if xe is not None:
+            x = xe + (GAP if tap else GAP_C)
         if prev is not None and TYPES[d[1]][0] and prev != body and prev in ("VDD", "VREF"):
             x += 1.5
+        if tap:
+            last_tap = x - 2.0
         if draw:
-            xe = mos(x, yr, d[1], d[2], d[3], d[4], d[5], r)
+            xe = mos(x, yr, d[1], d[2], d[3], d[4], d[5], r, tap)
         else:
             xr = x + (d[5] + 1) * SD + d[5] * d[4]
             xe = xr + 2.0 if xr - x > 8.0 else xr
-        x = xe + GAP
+        pkey = key
         prev = body if TYPES[d[1]][0] else None
     return xe
 

@@ -1,14 +1,22 @@
 #!/usr/bin/env bash
-# Runs `signoff run` whole on each configuration given, all at once (the drawn core's is short and
-# leaves cores free), keeps each log in build/, prints them in order, then signoff/pending and each
-# bench's run time, and ends with each run's verdict (the last line is the last configuration's).
+# Runs `signoff run` whole on each configuration given, all at once, keeps each log in build/,
+# prints them in order, then signoff/pending and each bench's run time, and ends with each run's
+# verdict (the last line is the last configuration's).
+# Cores: the last configuration (the whole ADC) gets three quarters of them, the others share the
+# rest; the ramp and power benches start several ngspice runs in one of its slots.
 # Fails when any run ends SIGNOFF FAIL or ERROR, or prints no verdict.
 set -uo pipefail
 status=0
 mkdir -p build
+cores=$(nproc)
+side=$(( cores / 4 > 0 ? cores / 4 : 1 ))
+main=$(( cores - side > 0 ? cores - side : 1 ))
 pids=()
+last="${@: -1}"
 for cfg in "$@"; do
-  signoff run "$cfg" > "build/signoff_run.$(basename "$cfg" .toml).log" 2>&1 &
+  j=$side
+  [ "$cfg" = "$last" ] && j=$main
+  signoff run "$cfg" -j "$j" > "build/signoff_run.$(basename "$cfg" .toml).log" 2>&1 &
   pids+=($!)
 done
 for pid in "${pids[@]}"; do
