@@ -38,7 +38,7 @@ verdicts. `make crossings` runs each block's shortest bench at the crossings out
 ## Block diagram
 
 ```
- VIN --10k--> atilev_core (VTC: sampling gate, ~117 Cu of MIM, mirrored charging source, comparator;
+ VIN --10k--> atilev_core (VTC: sampling gate, ~112 Cu of MIM, mirrored charging source, comparator;
  VREF ------>  DTC: the same structure, C_o + binary bank 32..1 Cu + C_r set by the code) [drawn]
                  | CMP_V, CMP_D
                  v
@@ -56,7 +56,8 @@ verdicts. `make crossings` runs each block's shortest bench at the crossings out
 Cells (one block a file, hand-written SPICE): `cells/atilev_bias.spice`, `atilev_phase`,
 `atilev_comp`, `atilev_capbank`, `atilev_core`, `atilev_dcell`, `atilev_tcomp`, `atilev_tsub`,
 `atilev_vernier`, and the top level `atilev_adc` (the benches include it). The core is drawn by
-`layout/atilev_core.py` (doc/core_layout.png).
+`layout/atilev_core.py` (doc/core_layout.png, drawn from the GDS by `tools/plot_layout.py`), and every bench that holds it simulates its
+extraction.
 
 ## How the long benches run
 
@@ -74,6 +75,11 @@ also brackets the gate window at tt, doubles that and would take CI past its 120
 - power: the 20 kHz sine's two half periods and the DC input run as three pieces in parallel, each
   from reset with the input at mid-scale; the sine's power is the mean of the two halves.
 - step, ripple and start-up are plain decks, cut to what their figures need.
+- dnl (20 mismatch samples at ss and at ff): each run measures codes 0, 1, 2, 4, 8, 16, 32 and 63
+  and builds the 64 levels from the bit weights; the nominal sweep of all 64 codes
+  (`benches/dnl_sweep.sp`) checks that DNL against the measured one (own row dnl_superposition).
+- the two sign-off runs share the cores: the drawn core's configuration a quarter, the whole
+  ADC's three quarters (`tools/signoff_all.sh`).
 
 doc/run_times.rst gives the benches' wall and CPU times measured here; every CI log ends with its own.
 
