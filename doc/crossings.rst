@@ -10,8 +10,9 @@ the sign-off configuration, so every own row of a bench is judged there too; ``m
     signoff sim crossings/atilev_crossings.toml BENCH -j 2 --out build/crossings/BENCH \
         --corner ss_1v71_0C,x_ss_1v71_100C,x_ff_1v71_100C,x_ff_1v89_0C,x_ff_1v89_100C_rchigh,x_ss_1v71_0C_rclow
 
-Every figure here is from the schematic (hand-written netlists with estimated wire loads; nothing
-is drawn yet), one ngspice thread a run, in a clean worktree of the commit named with each table.
+The bias, phase, gate and Vernier figures are from the schematic (hand-written netlists with
+estimated wire loads), the levels from the drawn core's extraction; one ngspice thread a run, in a
+clean worktree of the commit named with each table (the levels: the working tree at ffd7a29).
 
 ======================== ======= ======= ====== ================ ================================
 corner                   process VDD     temp   MIM, resistors   case
@@ -69,27 +70,32 @@ Every row met at every crossing. The gap's spread over the crossings (2.25 to 4.
 than over sign-off's corners (2.57 to 4.31 ns): fast and cold at 1.89 V leaves 0.25 ns above the
 2 ns floor, slow and hot 0.32 ns below the 5 ns ceiling.
 
-levels (benches/levels.sp), commit e70e873
+levels (benches/levels.sp), commit ffd7a29
 ------------------------------------------
 
-The core's balance levels against their bin centres, on the core's schematic as committed (drawn
-since, so its schematic no longer carries estimated wire loads; the extracted core is judged
-apart). The configuration holds no row on these figures; the target is \|e\| <= 0.15 LSB.
+The core's balance levels against their bin centres, on the drawn core's extraction (Magic, "c");
+the bias and phases from their netlists. Run with ``-j 6`` instead of the script's 2 (same runs,
+one ngspice thread each). The rows levels_c0, levels_c32 and levels_c63 (\|e\| <= 0.15 LSB) live
+in signoff/atilev_core.toml; here they are printed against the same bound.
 
 ===================== ============ ============= ============= ========= ===============
 corner                e, code 0    e, code 32    e, code 63    LSB_t     comparator delay
 ===================== ============ ============= ============= ========= ===============
-ss_1v71_0C            +0.078 LSB   +0.184 LSB    +0.261 LSB    3.987 ns  17.3 ns
-x_ss_1v71_100C        +0.072 LSB   +0.153 LSB    +0.235 LSB    3.955 ns  20.4 ns
-x_ff_1v71_100C        +0.089 LSB   +0.131 LSB    +0.158 LSB    2.607 ns  17.9 ns
-x_ff_1v89_0C          +0.093 LSB   +0.212 LSB    +0.197 LSB    2.605 ns  17.3 ns
-x_ff_1v89_100C_rchigh +0.103 LSB   +0.166 LSB    +0.238 LSB    3.971 ns  22.8 ns
-x_ss_1v71_0C_rclow    +0.070 LSB   +0.155 LSB    +0.182 LSB    2.618 ns  15.7 ns
+ss_1v71_0C            -0.049 LSB   +0.005 LSB    **+0.339**    3.644 ns  29.0 ns
+x_ss_1v71_100C        -0.022       +0.035        **+0.362**    3.615 ns  33.7 ns
+x_ff_1v71_100C        **+0.519**   +0.021        -0.100        2.430 ns  28.8 ns
+x_ff_1v89_0C          **+0.274**   **-0.218**    **-0.576**    2.436 ns  30.9 ns
+x_ff_1v89_100C_rchigh +0.009       +0.073        **+0.400**    3.552 ns  38.8 ns
+x_ss_1v71_0C_rclow    **+0.206**   **-0.161**    **-0.315**    2.504 ns  27.5 ns
 ===================== ============ ============= ============= ========= ===============
 
-The core keeps working at every crossing (every edge found), but code 63 (and code 32 at all but
-one) sits above the 0.15 LSB target at every crossing, sign-off's own slow corner included
-(+0.261 LSB at code 63): the error is not the crossings', it is in the schematic at this commit.
+The core works at every crossing (every edge found). The levels follow the MIM corner, not the
+transistors': with the MIM high (ss and the ff crossing with passives high) code 63 sits 0.34 to
+0.40 LSB high and code 0 on target; with the MIM low (the ff crossings and ss with passives low)
+the line tilts the other way, code 0 up by 0.21 to 0.52 and code 63 down by 0.10 to 0.58. That is
+the top plates' wiring that does not follow the MIM (doc/notes/layout-top-plate-parasitic.md);
+fast transistors add to the tilt (ff at 1.89 V and 0 C against ss with passives low). The earlier
+run of this bench (commit e70e873, the core's schematic without its wire loads) is replaced.
 
 gate (benches/gate.sp), commit e70e873
 --------------------------------------
@@ -138,8 +144,8 @@ block        ss_1v71_0C     ss 1.71 V    ff 1.71 V    ff 1.89 V    ff 1.89 V    
 ============ ============== ============ ============ ============ ============== ==============
 bias         met            met          met          met          met            met
 phase        met            met          met          met          met            met
-core         works; e over  works; e     works; e     works; e     works; e over  works; e over
-(levels)     0.15 LSB       over         over         over         0.15 LSB       0.15 LSB
+core         works; e 0.34  works; e     works; e     works; e     works; e 0.40  works; e 0.32
+(levels)     at code 63     0.36         0.52         0.58         at code 63     at code 63
 gate         met            g_lo 0.995   g_lo 1.004   g_hi 1.477   met            met
 vernier      met            err 1.34     err 0.58     err 1.20     met            err 0.81
 ============ ============== ============ ============ ============ ============== ==============

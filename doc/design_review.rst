@@ -159,4 +159,5 @@ is the drawn core's netlist with its capacitances, simulated with the rest as sc
        row at tt; the dnl row's 40 samples build the 64 levels from the bit weights (8 codes a run
        instead of 64, ~8x less CPU; doc/notes/core-dnl-bit-weights.md); the two sign-off runs
        share the cores 1 : 3 instead of each taking all of them.
-     - doc/run_times.rst (each bench's wall and CPU time from the CI run)
+     - doc/run_times.rst (each bench's wall and summed run time from the last local CI run: 65
+       minutes on 8 cores, past the 45-minute goal)

@@ -1,74 +1,95 @@
 Atilev run times
 ================
 
-Each CI run prints every bench's wall and CPU time at the end of its log (``tools/run_times.py``
-on signoff's run folders): wall time runs from a bench's oldest run file to its newest; CPU time is
-the sum of ngspice's ``Total analysis time`` over its runs, which the whole-ADC decks print with
-``rusage time`` (the block benches print none, so only their wall time shows). The figures below
-are those measured in this project's runs on its 8-core machine, one ngspice thread a run; the
-whole-ADC benches ran on a loaded machine, so their wall times exceed their CPU times.
+Each CI run prints every bench's wall time and summed run time at the end of its log
+(``tools/run_times.py`` on signoff's run folders). Wall time runs from a bench's oldest run file to
+its newest. Run time is ngspice's ``Total analysis time`` (every deck prints it with ``rusage
+time``), summed over the bench's simulations. It is the elapsed time of each analysis, not its CPU
+time: a deck run here on a core shared with a busy loop printed 55.8 s as its analysis time and
+55.8 s as ``Total elapsed time``. So on a machine with more simulations than cores a bench's run
+time exceeds its CPU time, and the summed run time of a whole sign-off run exceeds its cores times
+its wall time. No figure here is a CPU time: ngspice prints none, and signoff keeps none.
 
-Every transient integrates with ``klu chgtol=1e-15 trtol=1``, the set the whole-ADC decks always
-had (ngspice sets trtol = 1 itself with XSPICE devices), now in every configuration's [spice]
-options (doc/notes/adc-sim-tolerance.md).
+Every transient integrates with ``klu chgtol=1e-15 trtol=1`` (doc/notes/adc-sim-tolerance.md), and
+every bench that holds the core simulates its extraction.
 
 How the long benches run
 ------------------------
 
 - ramp: four overlapping pieces of the 128 us ramp in parallel (``tools/atilev_pieces.py ramp``),
-  each entered from reset, held 8 clocks at its start level, then at the ramp's own slope; 42 to
-  47 converting clocks a piece, judged as the README says. The continuous ramp of the first cut
-  took 67 minutes of one core.
+  each entered from reset, held 8 clocks at its start level, then at the ramp's own slope.
 - power: the 20 kHz sine's two half periods and a DC input, three pieces in parallel.
 - step (26 converting clocks), ripple (25), start-up (10): plain decks at three corners.
+- dnl: 20 mismatch samples at ss and at ff, each measuring 8 codes and building the 64 levels from
+  the bit weights (doc/notes/core-dnl-bit-weights.md); one nominal sweep of all 64 codes.
 - the planted faults aim at short nominal rows: the bank-bit fault at dnl_nominal (one run at tt),
   the logic's at the Icarus reset test, the layout's at LVS.
+- ``tools/signoff_all.sh`` starts both configurations at once, the whole ADC's with ``-j`` equal to
+  the cores and the drawn core's with a quarter of them.
 
-Measured
---------
+The last CI run
+---------------
 
-================================ ================================================ ==============
-bench                            run                                              time
-================================ ================================================ ==============
-ramp, tt, four pieces            C, benches as in 0067b6b, loaded machine         23.8 min wall
-power, tt, three pieces          C, abd71e7                                       14.4 min wall,
-                                                                                  37.4 min CPU
-step, tt                         C, 0067b6b, loaded machine                       15.3 min wall
-ripple, tt                       C, 0067b6b                                       9.3 min CPU
-start-up, tt / ss                C, 61486aa / abd71e7                             3.8 / 4.3 min CPU
-gatewin, tt                      C, 61486aa, trtol = 1                            10.4 min wall
-step, three corners              B (reltol = 1e-4)                                112.8 min CPU
-ripple, three corners            B (reltol = 1e-4)                                75.8 min CPU
-offset, 30 samples               B (reltol = 1e-4)                                35.3 min wall
-ripple, tt / ss / ff             A, 39b95c1, whole sign-off run                  23.6 / 24.2 /
-                                                                                  22.1 min CPU,
-                                                                                  ~38 min wall
-step, ff                         A, whole sign-off run                            38.1 min CPU,
-                                                                                  38 min wall
-atilev_core.toml whole (DRC,     A                                                18 min wall,
-LVS, pex, levels at three                                                         the levels'
-corners on the extracted core,                                                    three runs
-layout fault)                                                                     1062 s
-================================ ================================================ ==============
+Run F: the local ``.ci/run`` of commit 80297c8 (clean clone, empty HOME, the lock beside it),
+2026-12-21, on this 8-core machine: **3891 s (64.9 minutes)**, both configurations SIGNOFF OPEN.
+Its log's run-time lines:
 
-Runs: (A) the local ``.ci/run`` of commit 39b95c1, clean clone, empty HOME (2026-12-21); its
-``signoff run signoff/atilev.toml`` had not finished when this page was written, so the whole CI's
-wall time and each of its benches' times are the ones its own log prints. (B) the local ``.ci/run``
-of commit b2a8ae1 with ``reltol=1e-4`` added, stopped after 46 minutes. (C) ``signoff sim`` while
-designing.
+============================== ====== ========== ==================
+bench                          runs   wall       summed run time
+============================== ====== ========== ==================
+atilev_core.toml: levels       3      16.3 min   25.2 min
+ramp (four pieces)             1      37.8 min   140.6 min
+step                           3      28.1 min   79.8 min
+ripple                         3      18.3 min   51.8 min
+power (three pieces)           1      19.1 min   49.2 min
+start-up                       3      7.6 min    21.3 min
+offset                         30     33.7 min   93.2 min
+dnl                            40     7.6 min    41.2 min
+dnl_sweep                      1      7.6 min    7.6 min
+gatewin                        3      16.6 min   44.5 min
+gate                           3      2.1 min    4.9 min
+vernier                        3      5.0 min    8.2 min
+bias                           3      0.3 min    0.3 min
+phase                          3      0.8 min    0.7 min
+logic (Icarus)                 1      0.0 min    not printed
+============================== ====== ========== ==================
 
-In run A the ripple and step decks took more than twice their CPU time on an idle machine
-(ripple at tt 9.3 min in run C): with ~18 ngspice processes on 8 cores that share their caches
-and hyperthreads, each process's own CPU time grows too. Step at tt and ss then ran past that
-commit's 40-minute guard, the ramp's four pieces past its 45 (after ~16 CPU minutes each) and
-the Vernier at ss and ff past its 10, and were stopped; the guards are now 90, 100 and 45
-minutes, sized for the whole run, not for one bench alone.
+The faults check took 400 s after the benches (the bank fault rebuilds the layout and reruns the
+64-code sweep), the drawn core's configuration 999 s of spec and ~19 minutes in all, and the build
+and the own tests about a minute before signoff started.
 
-From these, the whole ADC costs ~25 s of CPU a converting clock at tt with the final set and
-about twice that with reltol = 1e-4 (start-up at tt: 3.8 against 7.8 CPU minutes). The sign-off
-run holds about eight runs at once and the ramp and power runs start several ngspice processes
-each, and the 40 dnl and 30 offset samples run beside the whole-ADC benches, so the machine is
-oversubscribed for most of the run. With the final set the whole CI was expected at 60 to 75
-minutes on 8 cores, past the 45 that the review set as its goal and inside CI's 120; with
-reltol = 1e-4 run B was heading for ~110. On a machine with 2 cores the same CPU time would take
-several hours, past CI's limit.
+Run E, the local CI of 7012eed (the same circuits and benches, the whole ADC's run then on ``-j``
+6), took 3752 s (62.5 minutes); its ramp took 29.0 minutes of wall time and 108.9 of summed run
+time, step 21.7 and 61.7, offset 17.5 minutes of wall time. With ``-j 8`` run F held ~12
+simulations on 8 cores for most of its first 40 minutes, so each one's elapsed time grew and the
+whole was not shorter.
+
+Against the goal of 45 minutes
+------------------------------
+
+CI takes ~63 to 65 minutes on 8 cores, inside CI's 120 and not within the 45 that the review set.
+The machine was busy throughout, so the run needs ~500 core-minutes of simulation (8 cores x ~62
+minutes). What sets it:
+
+- The whole ADC on its extracted core: the ramp, step, ripple, power and start-up benches, ~220
+  converting clocks plus each deck's 11 us from reset to its first conversion, at ~25 s of one core
+  a clock at tt when a run has a core to itself (doc/notes/adc-sim-cost.md).
+- The 30 offset samples and the three gate-window sweeps (62 conversions each) of the core with
+  the time blocks.
+- The order: signoff starts the benches in the order of the rows, so the power bench (after offset
+  and dnl in the locked limits) started ~37 minutes in, and the faults run after every bench; the
+  last ~20 minutes hold fewer simulations than cores.
+
+Not tried yet: aiming the bank fault at the 8-code dnl bench (a ~6-minute single-core tail), a
+shorter lead-in from reset in the whole-ADC fixture, and a gate-window search that needs fewer
+conversions than the sweep. On a machine with 2 cores the same work would take ~4 hours, past
+CI's limit.
+
+Earlier figures
+---------------
+
+The summaries before run E (doc/notes/adc-sim-tolerance.md, doc/notes/adc-sim-cost.md) quote
+``Total analysis time`` as CPU time; they come from single runs with a core to themselves, where the
+two agree, except where a note says the machine was loaded. Run A (commit 39b95c1, the schematic
+core) reported step at ff as 38.1 minutes "of CPU" on a machine holding ~18 simulations: that was
+its elapsed time, not a growth of its CPU time.

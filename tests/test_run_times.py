@@ -7,13 +7,13 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 TOOL = os.path.join(HERE, "..", "tools", "run_times.py")
 
 
-def make_run(d, start, end, cpus, cmd="run.log.cmd"):
+def make_run(d, start, end, spent, cmd="run.log.cmd"):
     os.makedirs(d, exist_ok=True)
     for name, t in ((cmd, start), ("run.log", end)):
         path = os.path.join(d, name)
         with open(path, "w") as f:
             if name == "run.log":
-                f.write("".join(f"Total analysis time (seconds) = {c}\n" for c in cpus))
+                f.write("".join(f"Total analysis time (seconds) = {c}\n" for c in spent))
         os.utime(path, (t, t))
 
 
@@ -31,15 +31,15 @@ def test_known_answer_two_runs_and_pieces(tmp_path):
     make_run(top / "spec/ramp/tt/piece2", 1010, 1900, [1200], cmd="run.sp")
     rc, out, err = run(str(top))
     assert rc == 0, err
-    assert "step, 2 runs, wall 20.0 min, CPU 9.0 min" in out
-    assert "ramp, 1 runs, wall 20.0 min, CPU 30.0 min" in out
+    assert "step, 2 runs, wall 20.0 min, summed run time 9.0 min" in out
+    assert "ramp, 1 runs, wall 20.0 min, summed run time 30.0 min" in out
 
 
-def test_bench_without_cpu_lines_says_so(tmp_path):
+def test_bench_without_analysis_lines_says_so(tmp_path):
     top = tmp_path / "atilev"
     make_run(top / "spec/bias/tt", 0, 6, [])
     rc, out, _ = run(str(top))
-    assert rc == 0 and "bias, 1 runs, wall 0.1 min, CPU not printed" in out
+    assert rc == 0 and "bias, 1 runs, wall 0.1 min, summed run time not printed" in out
 
 
 def test_missing_folder_fails(tmp_path):

@@ -1,18 +1,19 @@
 #!/usr/bin/env python3
-"""Wall and CPU time of each bench of a signoff run, from its run folders.
+"""Wall time and summed run time of each bench of a signoff run, from its run folders.
 
     python3 tools/run_times.py build/signoff/atilev [...]
 
-A run is a folder holding run.log.cmd or command.log.cmd. Its wall time runs from its oldest file
-to its newest; its CPU time is the sum of ngspice's `Total analysis time` lines in the run.log files
-at or below it (one line a simulation: the decks print it with `rusage time`). A bench whose runs
-print no such line shows no CPU time. Prints one reStructuredText table row a bench.
+A run is a folder holding run.log.cmd or command.log.cmd. A bench's wall time runs from its runs'
+oldest file to their newest. Its run time is the sum over its simulations of ngspice's `Total
+analysis time` (the decks print it with `rusage time`): the elapsed time of each analysis, which
+equals its CPU time only while the simulation has a core to itself. A bench whose runs print no
+such line shows none. Prints one line a bench.
 """
 import os
 import re
 import sys
 
-CPU = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
+ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
 
 
 def runs(spec):
@@ -22,18 +23,18 @@ def runs(spec):
 
 
 def run_times(d):
-    """(start, end, cpu seconds or None) of the run in folder d."""
-    stamps, cpu, found = [], 0.0, False
+    """(start, end, analysis seconds or None) of the run in folder d."""
+    stamps, spent, found = [], 0.0, False
     for sub, _, files in os.walk(d):
         for f in files:
             path = os.path.join(sub, f)
             stamps.append(os.path.getmtime(path))
             if f == "run.log":
                 with open(path, errors="replace") as fh:
-                    vals = CPU.findall(fh.read())
-                cpu += sum(float(v) for v in vals)
+                    vals = ANALYSIS.findall(fh.read())
+                spent += sum(float(v) for v in vals)
                 found = found or bool(vals)
-    return min(stamps), max(stamps), cpu if found else None
+    return min(stamps), max(stamps), spent if found else None
 
 
 def main(argv):
@@ -54,9 +55,10 @@ def main(argv):
             if not times:
                 continue
             wall = max(t[1] for t in times) - min(t[0] for t in times)
-            cpus = [t[2] for t in times if t[2] is not None]
-            cpu = f"{sum(cpus) / 60:.1f} min" if len(cpus) == len(times) else "not printed"
-            print(f"{os.path.basename(top)}: {bench}, {len(times)} runs, wall {wall / 60:.1f} min, CPU {cpu}")
+            spent = [t[2] for t in times if t[2] is not None]
+            total = f"{sum(spent) / 60:.1f} min" if len(spent) == len(times) else "not printed"
+            print(f"{os.path.basename(top)}: {bench}, {len(times)} runs, wall {wall / 60:.1f} min, "
+                  f"summed run time {total}")
     return status
 
 

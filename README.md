@@ -61,7 +61,7 @@ extraction.
 
 ## How the long benches run
 
-The whole ADC at transistor level costs ~25 s of CPU a conversion at tt with the common tolerance
+The whole ADC at transistor level costs ~25 s of one core a conversion at tt with the common tolerance
 set (`klu chgtol=1e-15 trtol=1`, every configuration's [spice] options); reltol = 1e-4, which
 also brackets the gate window at tt, doubles that and would take CI past its 120 minutes
 (doc/notes/adc-sim-tolerance.md). So:
@@ -81,7 +81,8 @@ also brackets the gate window at tt, doubles that and would take CI past its 120
 - the two sign-off runs share the cores: the drawn core's configuration a quarter, the whole
   ADC's three quarters (`tools/signoff_all.sh`).
 
-doc/run_times.rst gives the benches' wall and CPU times measured here; every CI log ends with its own.
+doc/run_times.rst gives the benches' wall and summed run times of the last local CI run (about 65
+minutes on 8 cores, not the 45 that the review set); every CI log ends with its own.
 
 ## Results
 
@@ -95,8 +96,13 @@ Runs, all with one ngspice thread a run and the configurations' tolerance set
 - (E) the local `.ci/run` of commit 7012eed (clean clone, empty HOME, the lock beside it;
   2026-12-21, 62.5 minutes on 8 cores). `signoff run signoff/atilev_core.toml` ended SIGNOFF OPEN
   (the levels rows below); `signoff run signoff/atilev.toml` ended SIGNOFF FAIL on step_idle at ff,
-  which the next commit lists in signoff/pending. The circuits, benches and tolerances of the
-  final commit are those of 7012eed.
+  which the next commit lists in signoff/pending.
+- (F) the local `.ci/run` of commit 80297c8 (the same circuits, benches and tolerances; step_idle
+  at ff listed pending; 64.9 minutes on 8 cores): both configurations SIGNOFF OPEN, every figure
+  equal to run E's. Its log ends with:
+
+      signoff run signoff/atilev_core.toml: SIGNOFF OPEN atilev_core (not signed off): 5 passed; open: spec; not applicable: lef, rebuilt, goals
+      signoff run signoff/atilev.toml: SIGNOFF OPEN atilev (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 - (H) `signoff sim signoff/atilev_core.toml levels` and `signoff sim signoff/atilev.toml gatewin` on
   the committed layout (the same circuits as E), while designing.
 - (B) the local `.ci/run` of commit b2a8ae1 with `reltol=1e-4` added, stopped after 46 minutes, and
@@ -105,36 +111,36 @@ Runs, all with one ngspice thread a run and the configurations' tolerance set
 
 | row | figure | limit | result | view, run | status |
 | --- | --- | --- | --- | --- | --- |
-| ramp_error | worst \|code - ideal\| once tracked, 0.3 to 0.9 V over 128 us (four pieces) | <= 1 LSB | tt: 1 (127 of 141 judged conversions one code below ideal, 14 on it) | extracted, E | met |
-| ramp_missing | codes never seen on the ramp's conversions | 0 | tt: 0 | extracted, E | met |
-| step_up | clocks to settle within 1 LSB, 0.4 to 0.8 V | <= 8 | tt 6, ss 7, ff 6 | extracted, E | met |
-| step_down | the same, 0.8 to 0.4 V | <= 8 | tt 6, ss 7, ff 6 | extracted, E | met |
-| step_idle | strobes while the input is within 1 LSB of the code | 0 | tt 0, ss 0, ff 1; 0 at every corner on the schematic (B) | extracted, E | pending at ff: the extracted levels' tilt and the comparators' skew at ff |
-| ripple | worst \|code - ideal\|, mid-scale reached by tracking, 30 mVpp at 100 kHz on VDD | <= 1 LSB | tt 1, ss 1, ff 1 | extracted, E | met |
-| ripple_strobes (own) | strobes over the same two ripple periods | 0 | tt 0, ss 0, ff 0 | extracted, E | met |
-| offset | VTC against DTC at mid-scale, 30 mismatch samples, untrimmed | mean +- 3 sigma within +-2 LSB | tt: mean -0.22, -3 sigma -1.87, +3 sigma +1.42 (sigma 0.55) | extracted, E | met |
-| dnl | worst \|DNL\| of the 64 DTC start levels (from the bit weights), 20 samples a corner | <= 0.5 LSB | ss 0.058 to 0.132, ff 0.158 to 0.224 | extracted, E | met |
-| dnl_nominal (own) | the same, no mismatch, all 64 codes measured; the bank fault's target | <= 0.5 LSB | tt 0.156 (the bank-bit fault is caught) | extracted, E | met |
-| dnl_superposition (own) | DNL from the bit weights against the DNL measured, no mismatch | <= 0.05 LSB | tt 0.031 | extracted, E | met |
-| power | VDD + VREF + IS power, 20 kHz sine at -1 dBFS, with the logic | <= 50 uW | tt: 42.3 uW without the logic | extracted, E | pending: the logic's share is not measured |
-| power_dc (stretch) | DC-input power over the sine's | <= 0.5 | tt: 0.94 without the logic | extracted, E | printed only; not measured with the logic |
-| startup_clocks (own) | clocks from EN (bias off before) until within 1 LSB, input 0.75 V | <= 18 | tt 10, ss 10, ff 10 | extracted, E | met |
-| startup_wrong_moves (own) | conversions moving away from the input in that run | 0 | tt 0, ss 0, ff 0 | extracted, E | met |
-| gate_window_lo (own) | lowest input offset from V(code) where GATE opens | >= 1.0 LSB | tt not bracketed (open at 0.6 below code 1), ss 1.15, ff 0.75; on the schematic with reltol=1e-4: tt 1.25, ss 1.15, ff 1.15 (C, abd71e7) | extracted, E | pending at tt and ff |
-| gate_window_hi (own) | highest such offset | <= 1.5 LSB | tt not bracketed, ss 1.55, ff 1.75; schematic, reltol=1e-4: 1.35, 1.35, 1.25 | extracted, E | pending |
-| gate_window_monotonic (own) | sweeps where GATE closes again | 0 | ss 0, ff 0, tt not measured | extracted, E | pending at tt |
-| gate_g_lo, gate_g_hi (own) | the time subtractor's gate g, both signs | 1.05 to 1.45 LSB_t | tt 1.267 / 1.290, ss 1.302 / 1.335, ff 1.200 / 1.227 | schematic (time blocks), E | met |
-| vernier_threshold_error (own) | worst \|threshold k - k\| of the Vernier | <= 0.5 LSB_t | tt 0.089, ss 0.368, ff 0.255 | schematic, E | met |
-| bias_compliance, bias_source_current, bias_np_ratio, bias_settle (own) | the bias lines, loaded with every block's gates | >= 1.12 V; 2.85 to 3.6 uA; 0.97 to 1.03; <= 7 us | tt 1.445 V, 3.038 uA, 1.0019, 4.99 us; ss 1.375, 3.012, 1.0020, 5.03; ff 1.511, 3.058, 1.0016, 5.03 | schematic, E | met |
-| phase_t_no_rise, phase_t_no_fall, phase_chg_hold, phase_ens_low (own) | the phases' non-overlap, CHG after CLK, ENS low | 2 to 5 ns; 2 to 5 ns; >= 5 ns; held | tt 3.22, 3.08, 11.0 ns; ss 4.30, 4.11, 14.2; ff 2.78, 2.63, 9.6; held at each | schematic, E | met |
-| logic_reset | logic outputs unknown after reset (Icarus) | 0 | 0 | RTL, E | met |
-| levels_c0, levels_c32, levels_c63 (drawn core, own) | balance levels against their bin centres | within +-0.15 LSB | tt +0.05 / -0.06 / +0.02, ss -0.05 / +0.01 / +0.35, ff +0.48 / -0.02 / -0.24 | extracted, E | levels_c32 met; levels_c0 pending at ff, levels_c63 at ss and ff: ~47 fF of top-plate wiring that does not follow the MIM corner |
-| drc, lvs, pex (drawn core) | both decks, netgen, Magic "c" | clean, match | clean, matched | extracted, E | met |
+| ramp_error | worst \|code - ideal\| once tracked, 0.3 to 0.9 V over 128 us (four pieces) | <= 1 LSB | tt: 1 (127 of 141 judged conversions one code below ideal, 14 on it) | extracted, E and F | met |
+| ramp_missing | codes never seen on the ramp's conversions | 0 | tt: 0 | extracted, E and F | met |
+| step_up | clocks to settle within 1 LSB, 0.4 to 0.8 V | <= 8 | tt 6, ss 7, ff 6 | extracted, E and F | met |
+| step_down | the same, 0.8 to 0.4 V | <= 8 | tt 6, ss 7, ff 6 | extracted, E and F | met |
+| step_idle | strobes while the input is within 1 LSB of the code | 0 | tt 0, ss 0, ff 1; 0 at every corner on the schematic (B) | extracted, E and F | pending at ff: the extracted levels' tilt and the comparators' skew at ff |
+| ripple | worst \|code - ideal\|, mid-scale reached by tracking, 30 mVpp at 100 kHz on VDD | <= 1 LSB | tt 1, ss 1, ff 1 | extracted, E and F | met |
+| ripple_strobes (own) | strobes over the same two ripple periods | 0 | tt 0, ss 0, ff 0 | extracted, E and F | met |
+| offset | VTC against DTC at mid-scale, 30 mismatch samples, untrimmed | mean +- 3 sigma within +-2 LSB | tt: mean -0.22, -3 sigma -1.87, +3 sigma +1.42 (sigma 0.55) | extracted, E and F | met |
+| dnl | worst \|DNL\| of the 64 DTC start levels (from the bit weights), 20 samples a corner | <= 0.5 LSB | ss 0.058 to 0.132, ff 0.158 to 0.224 | extracted, E and F | met |
+| dnl_nominal (own) | the same, no mismatch, all 64 codes measured; the bank fault's target | <= 0.5 LSB | tt 0.156 (the bank-bit fault is caught) | extracted, E and F | met |
+| dnl_superposition (own) | DNL from the bit weights against the DNL measured, no mismatch | <= 0.05 LSB | tt 0.031 | extracted, E and F | met |
+| power | VDD + VREF + IS power, 20 kHz sine at -1 dBFS, with the logic | <= 50 uW | tt: 42.3 uW without the logic | extracted, E and F | pending: the logic's share is not measured |
+| power_dc (stretch) | DC-input power over the sine's | <= 0.5 | tt: 0.94 without the logic | extracted, E and F | printed only; not measured with the logic |
+| startup_clocks (own) | clocks from EN (bias off before) until within 1 LSB, input 0.75 V | <= 18 | tt 10, ss 10, ff 10 | extracted, E and F | met |
+| startup_wrong_moves (own) | conversions moving away from the input in that run | 0 | tt 0, ss 0, ff 0 | extracted, E and F | met |
+| gate_window_lo (own) | lowest input offset from V(code) where GATE opens | >= 1.0 LSB | tt not bracketed (open at 0.6 below code 1), ss 1.15, ff 0.75; on the schematic with reltol=1e-4: tt 1.25, ss 1.15, ff 1.15 (C, abd71e7) | extracted, E and F | pending at tt and ff |
+| gate_window_hi (own) | highest such offset | <= 1.5 LSB | tt not bracketed, ss 1.55, ff 1.75; schematic, reltol=1e-4: 1.35, 1.35, 1.25 | extracted, E and F | pending |
+| gate_window_monotonic (own) | sweeps where GATE closes again | 0 | ss 0, ff 0, tt not measured | extracted, E and F | pending at tt |
+| gate_g_lo, gate_g_hi (own) | the time subtractor's gate g, both signs | 1.05 to 1.45 LSB_t | tt 1.267 / 1.290, ss 1.302 / 1.335, ff 1.200 / 1.227 | schematic (time blocks), E and F | met |
+| vernier_threshold_error (own) | worst \|threshold k - k\| of the Vernier | <= 0.5 LSB_t | tt 0.089, ss 0.368, ff 0.255 | schematic, E and F | met |
+| bias_compliance, bias_source_current, bias_np_ratio, bias_settle (own) | the bias lines, loaded with every block's gates | >= 1.12 V; 2.85 to 3.6 uA; 0.97 to 1.03; <= 7 us | tt 1.445 V, 3.038 uA, 1.0019, 4.99 us; ss 1.375, 3.012, 1.0020, 5.03; ff 1.511, 3.058, 1.0016, 5.03 | schematic, E and F | met |
+| phase_t_no_rise, phase_t_no_fall, phase_chg_hold, phase_ens_low (own) | the phases' non-overlap, CHG after CLK, ENS low | 2 to 5 ns; 2 to 5 ns; >= 5 ns; held | tt 3.22, 3.08, 11.0 ns; ss 4.30, 4.11, 14.2; ff 2.78, 2.63, 9.6; held at each | schematic, E and F | met |
+| logic_reset | logic outputs unknown after reset (Icarus) | 0 | 0 | RTL, E and F | met |
+| levels_c0, levels_c32, levels_c63 (drawn core, own) | balance levels against their bin centres | within +-0.15 LSB | tt +0.05 / -0.06 / +0.02, ss -0.05 / +0.01 / +0.35, ff +0.48 / -0.02 / -0.24 | extracted, E and F | levels_c32 met; levels_c0 pending at ff, levels_c63 at ss and ff: ~47 fF of top-plate wiring that does not follow the MIM corner |
+| drc, lvs, pex (drawn core) | both decks, netgen, Magic "c" | clean, match | clean, matched | extracted, E and F | met |
 | sndr, sndr_stretch, agreement | model figures | >= 32 dB, >= 34 dB, <= 0.5 LSB | - | - | pending: the model is not built |
 | logic_bench | failures of the bench around the model | 0 | - | - | pending: needs the model |
 | flow_route, flow_setup, flow_hold | the logic through OpenROAD | 0, >= 0 ns, >= 0 ns | - | - | pending: the flow is not built |
 
-Planted faults, all caught in run E: the bank bits 4 and 3 swapped (schematic and layout script;
+Planted faults, all caught in runs E and F: the bank bits 4 and 3 swapped (schematic and layout script;
 dnl_nominal), the logic's reset forgetting sign (logic_reset), and one bank unit's bottom plate
 strapped to the neighbouring bit in the layout script (LVS).
 

@@ -37,12 +37,13 @@ hold a few fC.
 4. `klu chgtol=1e-15 reltol=1e-4`: every sweep bracketed and monotonic at tt, ss and ff (lo 1.25,
    1.15, 1.15; hi 1.35, 1.35, 1.25 LSB), the Vernier's thresholds on straight lines.
 
-**Cost.** The start-up bench (whole ADC, 22.6 us) at tt took 3.8 CPU minutes with the first set,
-6.6 with chgtol = 1e-16 and 7.8 with reltol = 1e-4 (2.05x); its figures were the same in all three.
+**Cost.** The start-up bench (whole ADC, 22.6 us) at tt took 3.8 minutes of ngspice's analysis
+time (elapsed, not CPU) with the first set, 6.6 with chgtol = 1e-16 and 7.8 with reltol = 1e-4 (2.05x); its figures were the same in all three.
 
 **A whole CI with reltol = 1e-4** (local `.ci/run` of commit b2a8ae1, stopped after 46 minutes):
 step 6 / 6 clocks and 0 idle strobes, ripple 1 LSB and 0 strobes, at tt, ss and ff; offset at tt
-mean -0.03 LSB, -3 sigma -1.17, +3 sigma +1.11 (30 samples, schematic). Step took 112.8 CPU minutes
+mean -0.03 LSB, -3 sigma -1.17, +3 sigma +1.11 (30 samples, schematic). Step took 112.8 minutes of summed
+run time (ngspice's analysis time, elapsed on a loaded machine, not CPU time; doc/run_times.rst)
 for its three corners and ripple 75.8, against ~36 and ~28 with the set without reltol; the whole
 run was heading for ~110 minutes on 8 cores, against CI's limit of 120.
 

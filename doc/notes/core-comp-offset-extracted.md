@@ -25,4 +25,6 @@ divided by a slow slope.
 
 **Fix.** G, with the unit counts refitted at tt (layout H, committed). Stage 2 draws 1 uA more in
 each comparator (~3.6 uW at 1.8 V). The schematic's estimated loads on these nodes now follow the
-extraction (10 to 20 fF). The row's figure on H is the CI run's (README).
+extraction (10 to 20 fF). On H, local CI runs of 7012eed and 80297c8: mean -0.22, sigma 0.55,
+mean - 3 sigma -1.87, mean + 3 sigma +1.42 LSB (30 samples): met, with 0.13 LSB to spare. Analog power
+at tt went from 34.1 uW (schematic) to 42.3 uW (extracted core with the 2 uA stage 2).
