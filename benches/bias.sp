@@ -94,7 +94,7 @@ echo "bias_nb_v = $&v(nb)"
 echo "bias_nc_v = $&v(nc)"
 echo "bias_pb_v = $&v(pb)"
 echo "bias_pc_v = $&v(pc)"
-* CPU time, for the run-time table
+* analysis time, for the run-time table
 rusage time
 .endc
 .end

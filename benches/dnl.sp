@@ -92,7 +92,7 @@ echo "dnl_worst_code = $&kw"
 * code 63 measured against its superposed level
 let clo = abs(lm[7] - lv[63])/step
 echo "dnl_closure_lsb = $&clo"
-* CPU time, for the run-time table
+* analysis time, for the run-time table
 rusage time
 .endc
 .end

@@ -102,7 +102,7 @@ while k < 64
 end
 let sderr = vecmax(abs(sdnl - dnl))
 echo "superposition_dnl_err_lsb = $&sderr"
-* CPU time, for the run-time table
+* analysis time, for the run-time table
 rusage time
 .endc
 .end

@@ -187,7 +187,7 @@ if misreads gt 0
     end
   end
 end
-* CPU time, for the run-time table
+* analysis time, for the run-time table
 rusage time
 .endc
 .end

@@ -87,7 +87,7 @@ echo "comp_delay_ns = $&tdl"
 echo "core_idd_charge_ua = $&ichg"
 echo "core_idd_idle_ua = $&iidle"
 echo "core_iref_ua = $&iref"
-* CPU time, for the run-time table
+* analysis time, for the run-time table
 rusage time
 .endc
 .end

@@ -52,7 +52,7 @@ let off = (a1 - b1)/lsbt
 let lsbtn = lsbt*1e9
 echo "offset_lsb = $&off"
 echo "offset_lsb_t_ns = $&lsbtn"
-* CPU time, for the run-time table
+* analysis time, for the run-time table
 rusage time
 .endc
 .end

@@ -85,7 +85,7 @@ echo "chg_fall_after_clk_ns = $&chg_fall_after_clk"
 echo "phase_energy_pj = $&e_pj"
 echo "ens_low_ok = $&ens_ok"
 end
-* CPU time, for the run-time table
+* analysis time, for the run-time table
 rusage time
 .endc
 .end

@@ -15,7 +15,7 @@ run
 let pw = -v(vdd)*i(VDD) - v(vref_s)*i(VVREF)
 meas tran pavg AVG pw FROM=12u TO=37u
 echo "piece_power_w = $&pavg"
-* CPU time, for doc/run_times.rst
+* analysis time, for doc/run_times.rst
 rusage time
 .endc
 .end

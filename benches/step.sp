@@ -14,7 +14,7 @@ linearize vsrc clk rst code5 code4 code3 code2 code1 code0 strobe sign
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt vsrc clk rst code5 code4 code3 code2 code1 code0 strobe sign
-* CPU time, for doc/run_times.rst
+* analysis time, for doc/run_times.rst
 rusage time
 .endc
 .end

@@ -200,7 +200,7 @@ if misreads gt 0
     quit 1
   end
 end
-* CPU time, for the run-time table
+* analysis time, for the run-time table
 rusage time
 .endc
 .end

@@ -440,7 +440,7 @@ for r, ns in enumerate(row_nets):
                 keys.append(None)    # the comparators' slow nodes between free tracks
             keys.append(k)
             if (r == 0 and k == "top_d") or quiet:
-                keys.append(None)    # a free track below the top plates
+                keys.append(None)    # a free track after the top plates and the slow nodes
     row_idx.append({n: keys.index(twin(n) if r in (0, 1) else n) for n in ns})
 
 # rows downward from below the array's ring

@@ -85,7 +85,7 @@ def main():
     w("linearize clk vsrc gate db5 db4 db3 db2 db1 db0")
     w("wrdata waves.txt clk vsrc gate db5 db4 db3 db2 db1 db0")
     w(f"echo \"gatewin_conversions = {n}\"")
-    w("* CPU time, for the run-time table")
+    w("* analysis time, for the run-time table")
     w("rusage time")
     w(".endc")
     w(".end")
