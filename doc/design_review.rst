@@ -30,8 +30,10 @@ is the drawn core's netlist with its capacitances, simulated with the rest as sc
      - Both ramp nodes are reset to VSS and joined to their top plates at the charge phase, so
        that charge cancels at balance; C_T = 117.33 Cu counts the sampled-side parasitic C_s;
        the DTC's switches replicate the VTC's; C_o and C_r sized on the core bench with the
-       comparator attached.
-     - own bench ``levels`` (codes 0, 32, 63 at three corners); rows offset, ramp_error
+       comparator attached. Since the core is drawn, the VTC's MIM (112.29 Cu) and C_r (19.19 Cu)
+       are fitted to the extraction's levels at tt (doc/notes/core-levels-extracted.md).
+     - own rows levels_c0, levels_c32, levels_c63 on the extracted core (signoff/atilev_core.toml,
+       three corners); rows offset, ramp_error
    * - DR-2
      - A one-LSB gate sits where the step bench lands (residue 0.83 LSB): with 0.15 LSB of level
        error it fires and strobes; a 1.25 LSB gate with level error lets the ramp error reach 2.
