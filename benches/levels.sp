@@ -45,7 +45,7 @@ CLD ld 0 10f
 .control
 set num_threads=1
 save v(vdd) v(chg) v(cmpv) v(cmpd) v(xc.ramp_v) v(vref) i(VDD) i(VREF)
-tran 0.2n 6.75u
+tran 10n 6.75u
 let vh = 0.5*v(vdd)[0]
 * T_V, T_D of conversions 1..6 (first rise of CHG and of each output after that conversion's CLK rise)
 meas tran a1 TRIG v(chg) VAL=$&vh RISE=1 TD=1.5u TARG v(cmpv) VAL=$&vh RISE=1 TD=1.5u

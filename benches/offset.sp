@@ -42,7 +42,7 @@ CLD ld 0 10f
 .control
 set num_threads=1
 save v(vdd) v(chg) v(cmpv) v(cmpd)
-tran 0.2n 2.8u
+tran 10n 2.8u
 let vh = 0.5*v(vdd)[0]
 meas tran a1 TRIG v(chg) VAL=$&vh RISE=1 TD=1.5u TARG v(cmpv) VAL=$&vh RISE=1 TD=1.5u
 meas tran b1 TRIG v(chg) VAL=$&vh RISE=1 TD=1.5u TARG v(cmpd) VAL=$&vh RISE=1 TD=1.5u

@@ -2,7 +2,7 @@
 .include ../cells/atilev_adc.spice
 .include adc_fixture.inc
 * PIECE: hold v_a until t_a, ramp to v_b at t_b, hold v_b to t_end (tools/atilev_pieces.py sets them)
-.param v_a=0.3 t_a=19u v_b=0.4546875 t_b=52u t_end=53.6u
+.param v_a=0.3 t_a=18u v_b=0.4265625 t_b=45u t_end=46.6u
 VDD vdd 0 {vdd}
 VEN en_s 0 {vdd}
 VSRC vsrc 0 PWL(0 {v_a} {t_a} {v_a} {t_b} {v_b})

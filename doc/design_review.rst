@@ -116,9 +116,9 @@ is the drawn core's netlist with its capacitances, simulated with the rest as sc
      - The logic holds ENS low for five more clocks after its two-flop enable synchroniser, so
        the first conversion starts 7.5 to 8.5 us after EN rises (rtl/atilev_logic.sv, WAIT).
        Atilev has no feedback amplifier and no self-biased block: the bias is a mirror of IS.
-     - own rows startup_clocks and startup_wrong_moves on benches/startup.sp (EN rises at 5.3 us
-       from a transient with the bias off, input 0.75 V, three corners); the logic's reset test
-       and seeded rule check follow the wait
+     - own rows startup_clocks and startup_wrong_moves on the step bench's run (benches/step.sp:
+       EN rises at 5.3 us from a transient with the bias off, input 0.4 V until the step, three
+       corners); the logic's reset test and seeded rule check follow the wait
    * - DR-12
      - The ripple bench was nearly blind: its input, 0.6 V, is the 31/32 bin edge, so codes 31 to
        33 all pass, and the reset code is mid-scale, so the loop never tracked under ripple.
@@ -154,12 +154,15 @@ is the drawn core's netlist with its capacitances, simulated with the rest as sc
      - CI cost is the circuit, not a setting: ~600 MOSFETs with five internal nodes each, ~1500
        accepted points a conversion; the continuous 128 us ramp took 67 minutes and CI 85.
      - blocks every later landing
-     - KLU in every transient; the ramp runs as four overlapping pieces in parallel, each entered
-       from reset and held 8 clocks at its start level, judged from its third ramp conversion
-       (the first piece once tracked); the power bench runs the sine's two half periods and the
-       DC input as three pieces; step and ripple records cut; the bank-bit fault aims at a nominal
-       row at tt; the dnl row's 40 samples build the 64 levels from the bit weights (8 codes a run
-       instead of 64, ~8x less CPU; doc/notes/core-dnl-bit-weights.md); the two sign-off runs
-       share the cores 1 : 3 instead of each taking all of them.
+     - KLU in every transient; the ramp runs as five overlapping pieces in parallel, each entered
+       from reset and held at its start level until the code has tracked plus two clocks, judged
+       from its third ramp conversion (the first piece once tracked); the power bench runs the
+       sine's two half periods and the DC input (6 conversions) as three pieces; step and ripple
+       records cut, and the start-up rows read from the step bench's run; the bank-bit fault aims
+       at a nominal row at tt on the 8-code dnl bench; the dnl row's 40 samples build the 64
+       levels from the bit weights (8 codes a run instead of 64, ~8x less CPU;
+       doc/notes/core-dnl-bit-weights.md); the offset and levels benches of the core take the
+       whole-ADC decks' 10 ns maximum step instead of 0.2 ns (~4.5x less CPU, offsets within
+       0.005 LSB; doc/notes/core-bench-max-step.md); the two sign-off runs share the cores.
      - doc/run_times.rst (each bench's wall and summed run time from the last local CI run: 65
        minutes on 8 cores, past the 45-minute goal)

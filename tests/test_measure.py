@@ -238,29 +238,41 @@ def test_startup_known_answer():
     ideal = m.ideal_code(0.75)
     # held at 32 until the conversion at 8 us (clock 5 after EN at 3.3 us), then 39, 46, 48
     codes = [32] * 8 + [39, 46, ideal, ideal, ideal, ideal]
-    f = m.startup_figures(startup_cols(codes), VDD / 2)
-    assert f["settle_clocks"] == 7 and f["wrong_moves"] == 0
+    f = m.startup_figures(startup_cols(codes), VDD / 2, 14e-6)
+    assert f["startup_clocks"] == 7 and f["startup_wrong_moves"] == 0
 
 
 def test_startup_wrong_moves_either_direction():
     ideal = m.ideal_code(0.75)
     # down while the input is above, and up past the ideal code inside the band: both count
     codes = [32] * 8 + [25, 32, 39, 46, ideal, ideal + 1, ideal - 1, ideal]
-    f = m.startup_figures(startup_cols(codes), VDD / 2)
-    assert f["wrong_moves"] == 2
+    f = m.startup_figures(startup_cols(codes), VDD / 2, 16e-6)
+    assert f["startup_wrong_moves"] == 2
     codes = [32] * 8 + [39, 46, ideal, ideal + 3, ideal, ideal, ideal, ideal]
-    assert m.startup_figures(startup_cols(codes), VDD / 2)["wrong_moves"] == 1
+    assert m.startup_figures(startup_cols(codes), VDD / 2, 16e-6)["startup_wrong_moves"] == 1
 
 
-def test_startup_needs_one_en_rise():
+def test_startup_stops_at_t_stop():
+    ideal = m.ideal_code(0.75)
+    # moves away at conversions 12 and 13 (12, 13 us): outside a window to 11.9 us
+    codes = [32] * 8 + [39, 46, ideal, ideal, ideal + 3, ideal - 5, ideal]
+    f = m.startup_figures(startup_cols(codes), VDD / 2, 11.9e-6)
+    assert f["startup_clocks"] == 7 and f["startup_wrong_moves"] == 0
+    f = m.startup_figures(startup_cols(codes), VDD / 2, 15e-6)
+    assert f["startup_clocks"] == 11 and f["startup_wrong_moves"] == 2
+
+
+def test_startup_needs_one_en_rise_before_t_stop():
     cols = startup_cols([32] * 12)
     del cols["en"]
     with pytest.raises(m.MeasureError):
-        m.startup_figures(cols, VDD / 2)
+        m.startup_figures(cols, VDD / 2, 12e-6)
     cols = startup_cols([32] * 12)
     cols["en"] = (square(cols["time"], 1.3e-6, 2.3e-6) + square(cols["time"], 3.3e-6, 1.0)) * VDD
     with pytest.raises(m.MeasureError):
-        m.startup_figures(cols, VDD / 2)
+        m.startup_figures(cols, VDD / 2, 12e-6)
+    with pytest.raises(m.MeasureError):
+        m.startup_figures(startup_cols([32] * 12), VDD / 2, 3e-6)
 
 
 # ---- step ----
@@ -309,6 +321,24 @@ def test_idle_strobes_count_both_signs_inside_one_lsb_only():
     assert m.idle_strobes(convs[:1]) == 1 and m.idle_strobes(convs[1:2]) == 1
     assert m.idle_strobes(convs[2:4]) == 0
     assert m.idle_strobes(convs) == 2
+
+
+def test_cli_step_known_answer(tmp_path):
+    # EN at 2.3 us; 0.4 V tracked by conversion 4 (clock 2); up at 5.3 us, down at 15.3 us
+    codes = [32, 32, 32, 25, DOWN, DOWN] + [DOWN + 7, DOWN + 14, DOWN + 21, DOWN + 28, DOWN + 35, UP,
+                                           UP - 1, UP, UP, UP] \
+        + [UP - 7, UP - 14, UP - 21, DOWN + 1, DOWN, DOWN, DOWN, DOWN, DOWN, DOWN]
+    cols = step_cols(codes)
+    cols["en"] = square(cols["time"], 2.3e-6, 1.0) * VDD
+    p = tmp_path / "waves.txt"
+    write_waves(p, cols)
+    rc, figs, err = run_cli("step", str(p))
+    assert rc == 0, err
+    assert figs == {"settle_up_clocks": 6, "settle_down_clocks": 4, "idle_strobes": 0,
+                    "startup_clocks": 2, "startup_wrong_moves": 0}
+    del cols["en"]
+    write_waves(p, cols)
+    assert run_cli("step", str(p))[0] != 0
 
 
 # ---- ripple ----
@@ -541,3 +571,25 @@ def test_gate_window_chg_before_the_coarse_clock_edge_is_found(tmp_path):
     assert rc == 0, err
     rows = (tmp_path / "gatewin.csv").read_text().splitlines()
     assert float(rows[1].split(",")[-1]) == pytest.approx(10.0, abs=0.01)
+
+
+# ---- the ramp's pieces ----
+
+def test_ramp_piece_holds_known_answer():
+    import atilev_pieces as ap
+    # reset code 32: 0.3 V is 32 codes away (5 clocks at 7), mid-scale none, 0.9 V 31 (5)
+    assert ap.hold_clocks(0.3) == 7
+    assert ap.hold_clocks(m.level(32)) == 2
+    assert ap.hold_clocks(0.9) == 7
+    assert ap.hold_clocks(m.level(25)) == 3 and ap.hold_clocks(m.level(39)) == 3
+
+
+def test_ramp_pieces_cover_the_ramp_with_overlap():
+    import atilev_pieces as ap
+    spans = ap.RAMP_SPANS
+    assert spans[0][0] == 0 and spans[-1][1] == ap.RAMP_K
+    for (a0, b0), (a1, b1) in zip(spans, spans[1:]):
+        assert b0 - a1 >= 2
+    for p, (a, b) in zip(ap.ramp_pieces(), spans):
+        t_a, t_b = float(p["t_a"].rstrip("u")), float(p["t_b"].rstrip("u"))
+        assert t_b - t_a == b - a and t_a >= ap.T_FIRST + 2

@@ -4,9 +4,9 @@
 A bench writes its waves with ngspice's wrdata (one time column, a header of vector names) and
 runs this file as its post script:
 
-    python3 tools/atilev_measure.py step [WAVES]      (steps found where the input crosses 0.6 V)
+    python3 tools/atilev_measure.py step [WAVES]      (EN rising mid-run, then steps found where
+                                                       the input crosses 0.6 V)
     python3 tools/atilev_measure.py ripple US [WAVES] (judged over the record's last US microseconds)
-    python3 tools/atilev_measure.py startup [WAVES]   (EN rising mid-run)
     python3 tools/atilev_measure.py gatewin [WAVES]   (core and time subtractor: where GATE opens;
                                                        reads edges.txt beside WAVES, writes gatewin.csv)
 
@@ -220,16 +220,19 @@ def wrong_moves(convs):
                and abs(c["code"] - ideal_code(c["vin"])) > abs(c["before"] - ideal_code(c["vin"])))
 
 
-def startup_figures(cols, thr):
+def startup_figures(cols, thr, t_stop):
     """Clocks from EN's rise (the first sampling edge after it is clock 1) until the code is, and
-    stays, within 1 LSB of ideal; and the moves away from the input over the record."""
+    stays until t_stop, within 1 LSB of ideal; and the moves away from the input before t_stop."""
     need(cols, "en")
     t = cols["time"]
     ups = crossings(t, cols["en"], thr, rising=True)
     if len(ups) != 1:
         raise MeasureError(f"EN rises {len(ups)} times, expected once")
-    convs = conversions(cols, thr)
-    return {"settle_clocks": settle_clocks(convs, ups[0], t[-1]), "wrong_moves": wrong_moves(convs)}
+    if not ups[0] < t_stop:
+        raise MeasureError(f"EN rises at {ups[0]:.4g} s, not before {t_stop:.4g} s")
+    convs = [c for c in conversions(cols, thr) if c["t"] < t_stop]
+    return {"startup_clocks": settle_clocks(convs, ups[0], t_stop),
+            "startup_wrong_moves": wrong_moves(convs)}
 
 
 def power_figures(p_pos, p_neg, p_dc):
@@ -369,7 +372,7 @@ def cli(tool, kind, compute):
 def main(argv):
     args = argv[1:]
     kind = args.pop(0) if args else None
-    if kind not in ("step", "ripple", "startup", "gatewin"):
+    if kind not in ("step", "ripple", "gatewin"):
         print(__doc__, file=sys.stderr)
         return 2
     return cli("atilev_measure", kind, lambda: figures(kind, args))
@@ -390,8 +393,6 @@ def figures(kind, args):
         convs = gate_edges(gate_conversions(cols, thr), edges, thr)
         write_gate_edges(os.path.join(os.path.dirname(path), "gatewin.csv"), convs)
         return gate_window(cols, thr)
-    if kind == "startup":
-        return startup_figures(cols, thr)
     convs = conversions(cols, thr)
     if kind == "step":
         t_up, t_down, t_end = step_times(cols)
@@ -399,6 +400,7 @@ def figures(kind, args):
             "settle_up_clocks": settle_clocks(convs, t_up, t_down),
             "settle_down_clocks": settle_clocks(convs, t_down, t_end),
             "idle_strobes": idle_strobes(convs),
+            **startup_figures(cols, thr, t_up),
         }
     t_from = cols["time"][-1] - window_s
     window = [c for c in convs if c["t"] >= t_from]

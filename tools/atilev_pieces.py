@@ -20,28 +20,37 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # ---- ramp: 0.3 to 0.9 V over 128 us, 0.5 LSB a clock ----
 RAMP_K = 128          # ramp conversions after the first, one a us
-HOLD = 8              # clocks at the start level before the ramp
-T_A = 19.0            # us, first ramp conversion: 11 us (first conversion) + HOLD
-END_HOLD = 5          # clocks at 0.9 V after the ramp
-RAMP_SPANS = [(0, 33), (31, 65), (63, 97), (95, 128)]   # ramp conversions k of each piece
+T_FIRST = 11.0        # us, the first conversion after reset
+RESET_CODE = 32
+STEP_MAX = 7          # codes a conversion moves at most
+HOLD_MARGIN = 2       # clocks held after the code has tracked
+END_HOLD = 2          # clocks at 0.9 V after the ramp
+RAMP_SPANS = [(0, 27), (25, 53), (51, 79), (77, 104), (102, 128)]   # ramp conversions k of each piece
 
 
 def ramp_v(k):
     return 0.3 + 0.6 * k / RAMP_K
 
 
+def hold_clocks(v):
+    """Clocks at the start level: the reset code's distance to it at STEP_MAX a clock, plus margin."""
+    return -(-abs(am.ideal_code(v) - RESET_CODE) // STEP_MAX) + HOLD_MARGIN
+
+
 def ramp_pieces():
     pieces = []
-    for i, (a, b) in enumerate(RAMP_SPANS):
-        t_b = T_A + (b - a)
+    for a, b in RAMP_SPANS:
+        t_a = T_FIRST + hold_clocks(ramp_v(a))
+        t_b = t_a + (b - a)
         t_end = t_b + (END_HOLD if b == RAMP_K else 0) + 1.6
-        pieces.append({"v_a": f"{ramp_v(a):.7f}", "t_a": f"{T_A}u", "v_b": f"{ramp_v(b):.7f}",
+        pieces.append({"v_a": f"{ramp_v(a):.7f}", "t_a": f"{t_a}u", "v_b": f"{ramp_v(b):.7f}",
                        "t_b": f"{t_b}u", "t_end": f"{t_end}u"})
     return pieces
 
 
-# ---- power: the sine's two half periods and a DC input ----
-POWER_PIECES = [{"a_sin": 0.267}, {"a_sin": -0.267}, {"a_sin": 0}]
+# ---- power: the sine's two half periods (25 conversions each) and a DC input (6) ----
+POWER_PIECES = [{"a_sin": 0.267, "t_end": "37.5u"}, {"a_sin": -0.267, "t_end": "37.5u"},
+                {"a_sin": 0, "t_end": "18.5u"}]
 
 
 KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
@@ -140,7 +149,7 @@ def ramp(thr):
         t_end = float(p["t_end"].rstrip("u")) * 1e-6
         if cols["time"][-1] < t_end - 1e-8:
             raise am.MeasureError(f"{d}: waves end at {cols['time'][-1]:.4g} s, before {t_end:.4g} s")
-        runs.append((am.conversions(cols, thr), T_A * 1e-6))
+        runs.append((am.conversions(cols, thr), float(p["t_a"].rstrip("u")) * 1e-6))
     figs, rows = am.ramp_pieces_figures(runs)
     with open(os.path.join(os.environ["SIGNOFF_DIR"], "codes.csv"), "w") as f:
         f.write("piece,t_us,vin_v,ideal,code,strobe,judged\n")

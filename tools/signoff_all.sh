@@ -2,16 +2,17 @@
 # Runs `signoff run` whole on each configuration given, all at once, keeps each log in build/,
 # prints them in order, then signoff/pending and each bench's run time, and ends with each run's
 # verdict (the last line is the last configuration's).
-# Cores: the last configuration (the whole ADC, the longest) gets all of them, each other one a
-# quarter, so that no core idles once the short ones end; the ramp and power benches start several
-# ngspice runs in one slot.
+# Cores: the last configuration (the whole ADC, the longest) gets one and a half slots a core,
+# each other one a quarter of the cores, so that the whole ADC's later benches (power) start early
+# and no core idles once the short ones end; the ramp and power benches start several ngspice runs
+# in one slot.
 # Fails when any run ends SIGNOFF FAIL or ERROR, or prints no verdict.
 set -uo pipefail
 status=0
 mkdir -p build
 cores=$(nproc)
 side=$(( cores / 4 > 0 ? cores / 4 : 1 ))
-main=$cores
+main=$(( cores + cores / 2 ))
 pids=()
 last="${@: -1}"
 for cfg in "$@"; do

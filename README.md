@@ -13,8 +13,9 @@ supply ripple from switching logic nearby cancels between them.
 Atilev has no feedback amplifier and no self-biased block: its bias is a cascode mirror of the
 reference current IS, enabled from the EN pin. After EN rises the logic waits five clocks beyond
 its enable synchroniser, so the first conversion starts 7.5 to 8.5 us after EN, once the bias
-lines have settled (~5 us at the slow corner); the start-up bench (`benches/startup.sp`, EN rising
-mid-run from a transient with the bias off) shows it at three corners.
+lines have settled (~5 us at the slow corner); the step bench (`benches/step.sp`) starts with EN
+rising mid-run from a transient with the bias off and shows it at three corners (own rows
+startup_clocks and startup_wrong_moves).
 
 ## Use
 
@@ -25,7 +26,7 @@ that failed is on the pending list, `signoff/pending`.
 
 From a fresh clone:
 
-    make ramp     # the main job: the whole ADC on the typical ramp (four pieces in parallel);
+    make ramp     # the main job: the whole ADC on the typical ramp (five pieces in parallel);
                   # prints the codes and writes build/ramp/ramp_codes.png (code against input)
     make layout   # the drawn core, build/layout/atilev_core.gds
     make test     # the tests: builds from source, runs the own tests, `signoff run` on every
@@ -66,15 +67,18 @@ set (`klu chgtol=1e-15 trtol=1`, every configuration's [spice] options); reltol 
 also brackets the gate window at tt, doubles that and would take CI past its 120 minutes
 (doc/notes/adc-sim-tolerance.md). So:
 
-- ramp (ramp_error, ramp_missing): the 128 us ramp runs as four overlapping pieces in parallel
-  (`tools/atilev_pieces.py ramp`, one ngspice thread each). Each piece enters from reset, holds its
-  start level for 8 clocks, then follows the ramp's own slope (0.6 V over 128 us) over ramp
-  conversions 0-33, 31-65, 63-97 and 95-128; the last holds 0.9 V for 5 clocks after. The first piece
-  is judged once tracked (its hold at 0.3 V is the ramp's own), the others from their third ramp
-  conversion, and codes count over the ramp conversions of all pieces.
-- power: the 20 kHz sine's two half periods and the DC input run as three pieces in parallel, each
-  from reset with the input at mid-scale; the sine's power is the mean of the two halves.
-- step, ripple and start-up are plain decks, cut to what their figures need.
+- ramp (ramp_error, ramp_missing): the 128 us ramp runs as five overlapping pieces in parallel
+  (`tools/atilev_pieces.py ramp`, one ngspice thread each). Each piece enters from reset and holds
+  its start level until the code has tracked from mid-scale (at most 7 codes a clock) plus two
+  clocks (2 to 7 clocks), then follows the ramp's own slope (0.6 V over 128 us) over ramp
+  conversions 0-27, 25-53, 51-79, 77-104 and 102-128; the last holds 0.9 V for 2 clocks after. The
+  first piece is judged once tracked (its hold at 0.3 V is the ramp's own), the others from their
+  third ramp conversion, and codes count over the ramp conversions of all pieces.
+- power: the 20 kHz sine's two half periods (25 conversions each) and the DC input (6) run as
+  three pieces in parallel, each from reset with the input at mid-scale; the sine's power is the
+  mean of the two halves.
+- step and ripple are plain decks, cut to what their figures need; the step bench starts with EN
+  rising from a transient with the bias off, and its run also gives the start-up rows.
 - dnl (20 mismatch samples at ss and at ff): each run measures codes 0, 1, 2, 4, 8, 16, 32 and 63
   and builds the 64 levels from the bit weights; the nominal sweep of all 64 codes
   (`benches/dnl_sweep.sp`) checks that DNL against the measured one (own row dnl_superposition).
