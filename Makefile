@@ -1,7 +1,9 @@
 # Atilev: what the project builds from source (the sign-off itself is `signoff run`).
 #   make          everything below
 #   make cosim    build/rtl/atilev_cosim.so, the logic for ngspice's d_cosim (Verilator, vlnggen)
-#   make logic    the logic's Icarus tests (print reset_unknowns = N, rule_failures = N)
+#   make logic    the logic's Icarus tests (print reset_unknowns = N, rule_failures = N,
+#                 failures = N of the bench around the model)
+#   make sndr PARAMS=FILE  the model's SNDR on a 20 kHz sine, all terms and each alone
 #   make layout   build/layout/atilev_core.gds, the drawn core
 #   make ramp     the main job: the whole ADC on the typical ramp; prints its codes and figures and
 #                 writes build/ramp/ramp_codes.png (code against input)
@@ -16,7 +18,7 @@ BUILD   := build
 RTL_OUT := $(BUILD)/rtl
 RTL_SRC := rtl/atilev_cosim.v rtl/atilev_logic.sv
 
-.PHONY: all cosim logic layout ramp test pytest signoff clean crossings
+.PHONY: all cosim logic sndr layout ramp test pytest signoff clean crossings
 
 all: cosim logic layout
 
@@ -33,6 +35,10 @@ $(RTL_OUT)/atilev_cosim.so: $(RTL_SRC)
 
 logic:
 	tests/logic/run.sh
+
+sndr:
+	@test -n "$(PARAMS)" || { echo "make sndr PARAMS=FILE" >&2; exit 2; }
+	model/run_sndr.sh $(PARAMS)
 
 # the drawn core: build/layout/atilev_core.gds (klayout.db, a second or so), and its cells without
 # the schematic's estimated wire loads (`* WIRE` capacitors), which LVS compares with the drawing
@@ -76,4 +82,4 @@ crossings:
 	crossings/run.sh
 
 clean:
-	rm -rf $(RTL_OUT) $(BUILD)/tests/logic $(BUILD)/layout
+	rm -rf $(RTL_OUT) $(BUILD)/tests/logic $(BUILD)/layout $(BUILD)/model

@@ -13,8 +13,8 @@ XB vddb 0 is en nb nc pb pc atilev_bias
 VREF vrefs 0 {1.1 + 0}
 RREF vrefs vref 100
 * VIN through 10 kOhm: conversions 1, 2, 3 at V(0), V(32), V(63), then 0.3, 0.6, 0.9 V for LSB_t
-VIN vins 0 PWL(0 0.6046875 0.52u 0.6046875 0.521u 0.3046875 1.52u 0.3046875 1.521u 0.6046875
-+ 2.52u 0.6046875 2.521u 0.8953125 3.52u 0.8953125 3.521u 0.3 4.52u 0.3 4.521u 0.6 5.52u 0.6 5.521u 0.9)
+VIN vins 0 PWL(0 0.6046875 0.95u 0.6046875 0.951u 0.3046875 1.95u 0.3046875 1.951u 0.6046875
++ 2.95u 0.6046875 2.951u 0.8953125 3.95u 0.8953125 3.951u 0.3 4.95u 0.3 4.951u 0.6 5.95u 0.6 5.951u 0.9)
 RIN vins vin 10k
 * phases: CLK through 1 kOhm into atilev_phase (on a supply of its own), enabled throughout
 .param tclk=0.5u

@@ -11,7 +11,7 @@ XB vddb 0 is en nb nc pb pc atilev_bias
 VREF vrefs 0 {1.1 + 0}
 RREF vrefs vref 100
 * VIN through 10 kOhm
-VIN vins 0 PWL(0 0.6046875 1.52u 0.6046875 1.521u 0.6796875)
+VIN vins 0 PWL(0 0.6046875 1.95u 0.6046875 1.951u 0.6796875)
 RIN vins vin 10k
 * phases: CLK through 1 kOhm into atilev_phase (on a supply of its own), enabled throughout
 .param tclk=0.5u

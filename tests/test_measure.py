@@ -593,3 +593,24 @@ def test_ramp_pieces_cover_the_ramp_with_overlap():
     for p, (a, b) in zip(ap.ramp_pieces(), spans):
         t_a, t_b = float(p["t_a"].rstrip("u")), float(p["t_b"].rstrip("u"))
         assert t_b - t_a == b - a and t_a >= ap.T_FIRST + 2
+
+
+# ---- model against transistors ----
+
+def test_model_mad_known_answer_and_sign():
+    judged = [{"t": k * 1e-6, "code": c} for k, c in zip(range(20, 24), [10, 11, 11, 12])]
+    model = [(20.0, 10), (21.0, 12), (22.0, 9), (23.0, 12), (24.0, 30)]
+    # |0| + |1| + |-2| + |0| over four; the model's extra conversion at 24 us is not judged
+    assert m.model_mad(judged, model) == pytest.approx(0.75)
+    swapped = [(t, 2 * 11 - c) if t in (21.0, 22.0) else (t, c) for t, c in model]
+    assert m.model_mad(judged, swapped) == pytest.approx(0.75)
+
+
+def test_model_mad_missing_or_doubled_conversion_fails():
+    judged = [{"t": 20e-6, "code": 10}, {"t": 21e-6, "code": 11}]
+    with pytest.raises(m.MeasureError):
+        m.model_mad(judged, [(20.0, 10)])
+    with pytest.raises(m.MeasureError):
+        m.model_mad(judged, [(20.0, 10), (21.0, 11), (21.0, 12)])
+    with pytest.raises(m.MeasureError):
+        m.model_mad([], [(20.0, 10)])

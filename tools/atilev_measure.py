@@ -196,6 +196,28 @@ def ramp_pieces_figures(runs):
     return figs, rows
 
 
+def model_mad(judged, model):
+    """Mean |model code - transistor code| over the judged conversions, matched by sampling time (to 0.1 us).
+
+    judged: the transistor's conversions ({"t": s, "code": n}); model: (t_us, code) pairs of the
+    model on the same input. Every judged conversion needs the model's conversion at its time."""
+    if not judged:
+        raise MeasureError("no judged conversion to compare with the model")
+    by_t = {}
+    for t_us, code in model:
+        key = round(t_us, 1)
+        if key in by_t:
+            raise MeasureError(f"the model has two conversions at {t_us} us")
+        by_t[key] = code
+    diffs = []
+    for c in judged:
+        key = round(c["t"] * 1e6, 1)
+        if key not in by_t:
+            raise MeasureError(f"the model has no conversion at {c['t'] * 1e6:.3f} us")
+        diffs.append(abs(by_t[key] - c["code"]))
+    return sum(diffs) / len(diffs)
+
+
 def settle_clocks(convs, t_step, t_end):
     """Clocks from the step (first sampling edge after t_step is clock 1) until the code is, and stays
     until t_end, within 1 LSB of ideal."""

@@ -5,7 +5,9 @@
     python3 tools/atilev_pieces.py power    (signoff's command bench power)
 
 Each piece is the bench's deck (benches/BENCH.sp) with its PIECE .param line set, entered from
-reset. Works in $SIGNOFF_DIR, one folder a piece, with $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+reset. The ramp also runs the model on each piece's input (tools/atilev_model_ramp.py) with the
+typical corner's block parameters, simulated beside the pieces, for ramp.model_mad_lsb.
+Works in $SIGNOFF_DIR, one folder a piece, with $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
 A piece that fails, or stops short of its end, fails the whole bench (exit 1).
 """
 import os
@@ -15,6 +17,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import atilev_measure as am  # noqa: E402
+import atilev_model_ramp as amr  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -142,7 +145,14 @@ def log_figure(d, name):
 
 def ramp(thr):
     pieces = ramp_pieces()
-    dirs = run_pieces("ramp", pieces)
+    # the model's typical block parameters, simulated beside the pieces
+    params = amr.start_params(os.path.join(os.environ["SIGNOFF_DIR"], "model"))
+    try:
+        dirs = run_pieces("ramp", pieces)
+    except am.MeasureError:
+        params[0].kill()
+        raise
+    params = amr.finish_params(params)
     runs = []
     for d, p in zip(dirs, pieces):
         cols = am.read_waves(os.path.join(d, "waves.txt"))
@@ -156,6 +166,14 @@ def ramp(thr):
         for r in rows:
             f.write(f"{r['piece']},{r['t']*1e6:.3f},{r['vin']:.6f},{am.ideal_code(r['vin'])},"
                     f"{r['code']},{r['strobe']},{int(r['judged'])}\n")
+    # the model on each piece's input, against the judged conversions
+    total, n = 0.0, 0
+    for i, (d, p) in enumerate(zip(dirs, pieces), start=1):
+        judged = [r for r in rows if r["piece"] == i and r["judged"]]
+        model = amr.piece_codes(params, p, os.path.join(d, "model"))
+        total += am.model_mad(judged, model) * len(judged)
+        n += len(judged)
+    figs["model_mad_lsb"] = total / n
     return figs
 
 

@@ -1,0 +1,7 @@
+# port budgets against the built tree
+set ::clock_tree_built 1
+source $::env(ATILEV_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose

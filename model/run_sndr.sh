@@ -1,0 +1,36 @@
+#!/bin/sh
+# SNDR of the model, all terms on and each alone: model/run_sndr.sh PARAMS
+set -eu
+root=$(cd "$(dirname "$0")/.." && pwd)
+[ $# -eq 1 ] || { echo "usage: model/run_sndr.sh PARAMS" >&2; exit 2; }
+params=$1
+[ -r "$params" ] || { echo "run_sndr: cannot read $params" >&2; exit 2; }
+out=${SIGNOFF_DIR:-$root/build/model}
+mkdir -p "$out"
+
+# record: 400 sine periods after 50 tracking conversions
+conversions=20050
+skip=50
+
+iverilog -g2012 -Wall -Wno-timescale -o "$out/sndr.vvp" \
+  "$root/model/sndr_tb.sv" "$root/model/atilev_model.sv" "$root/rtl/atilev_logic.sv"
+
+# term  mismatch noise ripple
+run() {
+  vvp -n "$out/sndr.vvp" +params="$params" +mismatch="$2" +noise="$3" +ripple="$4" \
+    +seed=20261221 +n=$conversions +out="$out/codes_$1.csv" > "$out/sndr_$1.log"
+}
+run all      1 1 1
+run quant    0 0 0
+run mismatch 1 0 0
+run noise    0 1 0
+run ripple   0 0 1
+
+sndr() {
+  python3 "$root/tools/atilev_sndr.py" "$out/codes_$1.csv" --freq 20e3 --skip $skip --name "$2"
+}
+sndr all      sndr_db
+sndr quant    sndr_quant_db
+sndr mismatch sndr_mismatch_db
+sndr noise    sndr_noise_db
+sndr ripple   sndr_ripple_db
