@@ -164,5 +164,5 @@ is the drawn core's netlist with its capacitances, simulated with the rest as sc
        doc/notes/core-dnl-bit-weights.md); the offset and levels benches of the core take the
        whole-ADC decks' 10 ns maximum step instead of 0.2 ns (~4.5x less CPU, offsets within
        0.005 LSB; doc/notes/core-bench-max-step.md); the two sign-off runs share the cores.
-     - doc/run_times.rst (each bench's wall and summed run time from the last local CI run: 65
-       minutes on 8 cores, past the 45-minute goal)
+     - doc/run_times.rst (each bench's wall and summed run time from the last local CI run: about
+       an hour on 8 cores, past the 45-minute goal, with the measurements that bound it)

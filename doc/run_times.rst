@@ -16,74 +16,104 @@ every bench that holds the core simulates its extraction.
 How the long benches run
 ------------------------
 
-- ramp: four overlapping pieces of the 128 us ramp in parallel (``tools/atilev_pieces.py ramp``),
-  each entered from reset, held 8 clocks at its start level, then at the ramp's own slope.
-- power: the 20 kHz sine's two half periods and a DC input, three pieces in parallel.
-- step (26 converting clocks), ripple (25), start-up (10): plain decks at three corners.
+- ramp: five overlapping pieces of the 128 us ramp in parallel (``tools/atilev_pieces.py ramp``),
+  each entered from reset, held at its start level until the code has tracked plus two clocks,
+  then at the ramp's own slope; beside them the model's block simulations at tt for the agreement.
+- power: the 20 kHz sine's two half periods and a DC input (6 conversions), three pieces.
+- step (27 converting clocks after EN rises with the bias off; the start-up rows) and ripple (25):
+  plain decks at three corners.
+- model: the blocks at each corner (about 7 minutes of one core), then the model in Icarus.
 - dnl: 20 mismatch samples at ss and at ff, each measuring 8 codes and building the 64 levels from
   the bit weights (doc/notes/core-dnl-bit-weights.md); one nominal sweep of all 64 codes.
-- the planted faults aim at short nominal rows: the bank-bit fault at dnl_nominal (one run at tt),
-  the logic's at the Icarus reset test, the layout's at LVS.
-- ``tools/signoff_all.sh`` starts both configurations at once, the whole ADC's with ``-j`` equal to
-  the cores and the drawn core's with a quarter of them.
+- the planted faults aim at short nominal rows: the bank-bit fault at dnl_nominal (one 8-code run at tt),
+  the logic's at the Icarus reset test, the layout's at LVS, the gate's at sndr (the model bench
+  at three corners).
+- ``tools/signoff_all.sh`` starts both configurations at once, the whole ADC's with ``-j`` of one
+  and a half a core and the drawn core's with a quarter of the cores.
 
 The last CI run
 ---------------
 
-Run F: the local ``.ci/run`` of commit 80297c8 (clean clone, empty HOME, the lock beside it),
-2026-12-21, on this 8-core machine: **3891 s (64.9 minutes)**, both configurations SIGNOFF OPEN.
-Its log's run-time lines:
+Run H: the local ``.ci/run`` of commit eda9f1b (clean clone, empty HOME, the lock beside it),
+2026-12-21, on this 8-core machine: **4843 s (80.7 minutes)**, both configurations SIGNOFF OPEN.
+For its last ~20 minutes, and for its first minute, a power-bench trial outside CI held three more
+ngspice runs on the same machine. Its log's run-time lines:
 
 ============================== ====== ========== ==================
 bench                          runs   wall       summed run time
 ============================== ====== ========== ==================
-atilev_core.toml: levels       3      16.3 min   25.2 min
-ramp (four pieces)             1      37.8 min   140.6 min
-step                           3      28.1 min   79.8 min
-ripple                         3      18.3 min   51.8 min
-power (three pieces)           1      19.1 min   49.2 min
-start-up                       3      7.6 min    21.3 min
-offset                         30     33.7 min   93.2 min
-dnl                            40     7.6 min    41.2 min
-dnl_sweep                      1      7.6 min    7.6 min
-gatewin                        3      16.6 min   44.5 min
-gate                           3      2.1 min    4.9 min
-vernier                        3      5.0 min    8.2 min
-bias                           3      0.3 min    0.3 min
-phase                          3      0.8 min    0.7 min
+atilev_core.toml: levels       3      8.5 min    12.6 min
+ramp (five pieces, and the     1      57.6 min   303.0 min
+model's blocks at tt)
+step (with the start-up rows)  3      55.5 min   155.5 min
+ripple                         3      28.8 min   84.3 min
+power (three pieces)           1      39.1 min   91.7 min
+offset                         30     10.8 min   48.9 min
+dnl                            41     42.0 min   113.3 min
+dnl_sweep                      1      14.5 min   14.4 min
+model (three corners)          3      15.1 min   104.9 min
+flow                           1      13.9 min   not printed
+gatewin                        3      27.6 min   78.8 min
+gate                           3      9.5 min    20.3 min
+vernier                        3      11.7 min   28.6 min
+bias                           3      0.7 min    0.7 min
+phase                          3      2.9 min    2.8 min
 logic (Icarus)                 1      0.0 min    not printed
 ============================== ====== ========== ==================
 
-The faults check took 400 s after the benches (the bank fault rebuilds the layout and reruns the
-64-code sweep), the drawn core's configuration 999 s of spec and ~19 minutes in all, and the build
-and the own tests about a minute before signoff started.
+The faults check took 489 s after the benches: the gate fault reruns the model bench at three
+corners. The flow and the logic bench print no analysis time (OpenROAD and Icarus).
 
-Run E, the local CI of 7012eed (the same circuits and benches, the whole ADC's run then on ``-j``
-6), took 3752 s (62.5 minutes); its ramp took 29.0 minutes of wall time and 108.9 of summed run
-time, step 21.7 and 61.7, offset 17.5 minutes of wall time. With ``-j 8`` run F held ~12
-simulations on 8 cores for most of its first 40 minutes, so each one's elapsed time grew and the
-whole was not shorter.
+Run G, the local ``.ci/run`` of f769340 (before the model, the flow and the logic bench), took
+3664 s (61.1 minutes) with the machine to itself; run F, of 80297c8, 3891 s (64.9 minutes).
 
 Against the goal of 45 minutes
 ------------------------------
 
-CI takes ~63 to 65 minutes on 8 cores, inside CI's 120 and not within the 45 that the review set.
-The machine was busy throughout, so the run needs ~500 core-minutes of simulation (8 cores x ~62
-minutes). What sets it:
+Not met: CI took 61 minutes on 8 cores before the model, the flow and the logic bench (run G),
+and 81 with them (run H, partly shared), inside CI's 120.
 
-- The whole ADC on its extracted core: the ramp, step, ripple, power and start-up benches, ~220
-  converting clocks plus each deck's 11 us from reset to its first conversion, at ~25 s of one core
-  a clock at tt when a run has a core to itself (doc/notes/adc-sim-cost.md).
-- The 30 offset samples and the three gate-window sweeps (62 conversions each) of the core with
-  the time blocks.
-- The order: signoff starts the benches in the order of the rows, so the power bench (after offset
-  and dnl in the locked limits) started ~37 minutes in, and the faults run after every bench; the
-  last ~20 minutes hold fewer simulations than cores.
+What was cut between runs F and G (commit f769340, doc/notes/core-bench-max-step.md):
 
-Not tried yet: aiming the bank fault at the 8-code dnl bench (a ~6-minute single-core tail), a
-shorter lead-in from reset in the whole-ADC fixture, and a gate-window search that needs fewer
-conversions than the sweep. On a machine with 2 cores the same work would take ~4 hours, past
-CI's limit.
+- offset and levels decks at a 10 ns maximum step instead of 0.2 ns: offset 93 -> 42 minutes of
+  summed run time, levels 25 -> 11;
+- the start-up rows read from the step bench's run (EN rises at 5.3 us with the bias off), so the
+  start-up deck (three corners, ~10 converting clocks each) is gone;
+- the ramp in five pieces, each held at its start level only until the code has tracked plus two
+  clocks (2 to 7 clocks instead of 8): 169 converting clocks in all instead of 179, and each
+  piece ~36 clocks instead of ~44;
+- the power bench's DC piece averaged over 6 conversions instead of 25;
+- the bank fault aimed at a nominal row on the 8-code dnl bench: the faults check took 52 s
+  instead of 400;
+- the whole ADC's configuration on one and a half slots a core (12 on 8 cores), so that the
+  benches of the later rows start sooner.
+
+Run G, the local ``.ci/run`` of f769340 (clean clone, empty HOME, the lock beside it), still took
+3664 s (61 minutes). Its benches ran (minutes from the start of CI): ramp 0 to 51, step 0 to 49,
+ripple 0 to 32, offset 0 to 10, dnl 9 to 44, power 31 to 59, gate-window 35 to 60, dnl sweep 42 to
+54, faults to 61. The load stood at 15 to 18 on 8 cores until ~55 minutes.
+
+Why it stays near an hour, from measurements on this machine:
+
+- Throughput: eight copies of one offset deck at once each took 1.29x the time of one alone
+  (24.4 s alone, 28.3 to 33.3 s with eight), so 8 cores give ~6.2 cores of one run alone; more
+  runs than cores share them without adding throughput.
+- The work: a whole-ADC conversion costs ~37 to 40 s of one core alone on the extracted core at
+  tt while the input moves (the step deck at tt, 27 conversions after 14 us of lead-in, took
+  1026 s with 7 other runs; 842 s with the core's schematic: the extraction's 181 MOSFETs, where
+  the schematic has 87 instances, and its 1899 capacitors cost ~22%); the 11 us from reset to the
+  first conversion costs ~33 s in all. CI holds ~380 whole-ADC conversions (ramp 169, step 81,
+  ripple 75, power 56), ~240 minutes of one core, plus the core's and time blocks' decks (dnl 40
+  runs of ~65 s, offset 30 of ~25 s, the gate window's 3 x 62 conversions, the model's block
+  simulations at three corners and the ramp's at tt, ~7 minutes each, the flow ~5), ~360 minutes
+  in all: at ~6.2 cores that is ~58 minutes before any tail.
+- The records are the specification's: the 128 us ramp, the step and ripple at three corners, the
+  sine's whole period, 30 offset and 40 dnl samples.
+
+So 45 minutes on 8 cores would need ~25% less simulation than the rows themselves ask for on this
+circuit, or a circuit cheaper to simulate. Not tried: a drawn core with fewer, wider fingers (the
+bank drivers' 13 fingers, the sources' dummies); a gate-window sweep with fewer offsets. On a
+machine with 2 cores the same work would take ~4 hours, past CI's limit.
 
 Earlier figures
 ---------------

@@ -4,7 +4,7 @@
     python3 tools/plot_datasheet.py build/signoff/atilev/spec doc RUN
 
 Reads the model bench's folders (model/CORNER/: command.log, params_*.txt, sndr/codes_all.csv)
-and the power bench's command.log; writes doc/sndr_split.png, doc/model_spectrum.png,
+and the power bench's command.log (analog power: the logic's share is not measured); writes doc/sndr_split.png, doc/model_spectrum.png,
 doc/model_dnl_inl.png and doc/power_activity.png, each titled with RUN. A missing folder, file
 or figure is an error (exit 1).
 """
@@ -130,19 +130,16 @@ def main(argv):
         fig.savefig(os.path.join(out, "model_dnl_inl.png"), dpi=110)
         plt.close(fig)
 
-        # power against activity
+        # power against activity, analog only
         p = figures(os.path.join(spec, "power", "tt_1v80_27C", "command.log"))
         a_sin = need(p, "analog_uw", "power")
         a_dc = a_sin * need(p, "analog_dc_ratio", "power")
-        l_sin = need(p, "logic_uw", "power")
-        l_dc = need(p, "logic_dc_uw", "power")
         fig, ax = plt.subplots(figsize=(5, 3.2))
-        ax.bar([0, 1], [a_dc, a_sin], 0.5, label="analog")
-        ax.bar([0, 1], [l_dc, l_sin], 0.5, bottom=[a_dc, a_sin], label="logic")
+        ax.bar([0, 1], [a_dc, a_sin], 0.5, label="analog (VDD, VREF, IS)")
         ax.axhline(50, color="k", lw=0.8, ls="--")
         ax.set_xticks([0, 1], ["DC, mid-scale", "20 kHz, -1 dBFS"])
         ax.set_ylabel("power (uW)")
-        ax.set_title(f"Power at tt, 1.8 V, 27 C ({run})", fontsize=9)
+        ax.set_title(f"Power at tt, 1.8 V, 27 C, without the logic ({run})", fontsize=9)
         ax.legend(fontsize=7)
         fig.tight_layout()
         fig.savefig(os.path.join(out, "power_activity.png"), dpi=110)

@@ -34,7 +34,8 @@ From a fresh clone:
 
 `.ci/run` installs what the project uses and calls `make test`; its log ends with signoff's
 verdicts. `make crossings` runs each block's shortest bench at the crossings outside CI
-(doc/crossings.rst).
+(doc/crossings.rst); `make sndr PARAMS=FILE` runs the model's SNDR split on a parameter file
+(tests/cases/model_ideal.txt is the ideal one). The datasheet is doc/datasheet.rst.
 
 ## Block diagram
 
@@ -82,18 +83,38 @@ also brackets the gate window at tt, doubles that and would take CI past its 120
 - dnl (20 mismatch samples at ss and at ff): each run measures codes 0, 1, 2, 4, 8, 16, 32 and 63
   and builds the 64 levels from the bit weights; the nominal sweep of all 64 codes
   (`benches/dnl_sweep.sp`) checks that DNL against the measured one (own row dnl_superposition).
+- offset and levels (the core with its phases and bias) take the whole-ADC decks' 10 ns maximum
+  step (doc/notes/core-bench-max-step.md).
+- model (sndr, sndr_stretch): `model/run_model.sh` simulates the blocks at the corner
+  (`tools/atilev_model_params.py`: the core's slopes, comparator delays, balance levels at codes
+  0, 32 and 63, bit weights and supply sensitivity, nominal and one mismatch sample drawn with the
+  bench's own seed; the gate and Vernier decks; the comparator's .noise estimate), writes the
+  model's parameter files, then runs the model (model/atilev_model.sv around rtl/atilev_logic.sv,
+  Icarus) on 20,050 conversions of the 20 kHz sine and fits the sine at its known frequency:
+  sndr_db with every term on, and quantisation, mismatch, noise and ripple each alone.
+- agreement: the ramp bench runs the same block simulations at tt (nominal) beside its pieces and
+  the model on each piece's input (`tools/atilev_model_ramp.py`, model/ramp_tb.sv), and prints
+  ramp.model_mad_lsb over the judged conversions.
+- logic: `tests/logic/run.sh` runs the reset test, the seeded rule check and the self-checking bench
+  around the model (tests/logic/logic_tb.sv: logic.failures) in Icarus.
+- flow (flow_route, flow_setup, flow_hold): `flow/run.sh` takes the logic through the kit's stock
+  OpenROAD flow on sky130hd (Yosys with its slang front end, one core, ~5 minutes), with
+  flow/atilev_logic.sdc (1 MHz, falling-edge flops, the analog inputs settled 30 ns before CLK fall
+  and held 5 ns after it), repairs at the slow (ss 100 C 1.60 V) and fast (ff -40 C 1.95 V)
+  Liberty corners, then times the routed design with the flow's parasitics in OpenSTA, one corner
+  a session with a 5% early and late derate.
 - the two sign-off runs share the cores: the drawn core's configuration a quarter, the whole
-  ADC's three quarters (`tools/signoff_all.sh`).
+  ADC's one and a half slots a core (`tools/signoff_all.sh`).
 
-doc/run_times.rst gives the benches' wall and summed run times of the last local CI run (about 65
-minutes on 8 cores, not the 45 that the review set); every CI log ends with its own.
+doc/run_times.rst gives the benches' wall and summed run times of the last local CI run (about an
+hour on 8 cores, not the 45 minutes that the review set, and why); every CI log ends with its own.
 
 ## Results
 
 Views: "extracted" is the drawn core's netlist with its wiring capacitance (Magic, "c"), simulated
 with the other blocks from their hand-written netlists (with estimated wire loads); every bench that
-holds the core uses it. "schematic" is the hand-written netlists alone. No figure comes from the
-model, which is not built.
+holds the core uses it. "schematic" is the hand-written netlists alone. "model" is the real-number
+model on block parameters simulated at the same corner; "routed" is the logic after the flow.
 
 Runs, all with one ngspice thread a run and the configurations' tolerance set
 `klu chgtol=1e-15 trtol=1`:
@@ -107,8 +128,10 @@ Runs, all with one ngspice thread a run and the configurations' tolerance set
 
       signoff run signoff/atilev_core.toml: SIGNOFF OPEN atilev_core (not signed off): 5 passed; open: spec; not applicable: lef, rebuilt, goals
       signoff run signoff/atilev.toml: SIGNOFF OPEN atilev (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
-- (H) `signoff sim signoff/atilev_core.toml levels` and `signoff sim signoff/atilev.toml gatewin` on
-  the committed layout (the same circuits as E), while designing.
+- (H) the local `.ci/run` of commit eda9f1b (clean clone, empty HOME, the lock beside it;
+  2026-12-21): the model, the flow, the logic bench and the agreement measured for the first
+  time; the offset and levels decks step their input after the decisions
+  (doc/notes/core-bench-vin-step.md). Its verdict lines are in doc/run_times.rst.
 - (B) the local `.ci/run` of commit b2a8ae1 with `reltol=1e-4` added, stopped after 46 minutes, and
   (C) `signoff sim` runs while designing, both on the core's schematic, for figures quoted as
   references (doc/notes/adc-sim-tolerance.md).
@@ -122,14 +145,14 @@ Runs, all with one ngspice thread a run and the configurations' tolerance set
 | step_idle | strobes while the input is within 1 LSB of the code | 0 | tt 0, ss 0, ff 1; 0 at every corner on the schematic (B) | extracted, E and F | pending at ff: the extracted levels' tilt and the comparators' skew at ff |
 | ripple | worst \|code - ideal\|, mid-scale reached by tracking, 30 mVpp at 100 kHz on VDD | <= 1 LSB | tt 1, ss 1, ff 1 | extracted, E and F | met |
 | ripple_strobes (own) | strobes over the same two ripple periods | 0 | tt 0, ss 0, ff 0 | extracted, E and F | met |
-| offset | VTC against DTC at mid-scale, 30 mismatch samples, untrimmed | mean +- 3 sigma within +-2 LSB | tt: mean -0.22, -3 sigma -1.87, +3 sigma +1.42 (sigma 0.55) | extracted, E and F | met |
+| offset | VTC against DTC at mid-scale, 30 mismatch samples, untrimmed | mean +- 3 sigma within +-2 LSB | tt: -3 sigma -1.86, +3 sigma +1.44 about the mean (sigma 0.55), input stepped after the decisions | extracted, H | met |
 | dnl | worst \|DNL\| of the 64 DTC start levels (from the bit weights), 20 samples a corner | <= 0.5 LSB | ss 0.058 to 0.132, ff 0.158 to 0.224 | extracted, E and F | met |
-| dnl_nominal (own) | the same, no mismatch, all 64 codes measured; the bank fault's target | <= 0.5 LSB | tt 0.156 (the bank-bit fault is caught) | extracted, E and F | met |
+| dnl_nominal (own) | the same from the bit weights, no mismatch; the bank fault's target | <= 0.5 LSB | tt 0.125 (the sweep of all 64 codes: 0.156) | extracted, G and H | met |
 | dnl_superposition (own) | DNL from the bit weights against the DNL measured, no mismatch | <= 0.05 LSB | tt 0.031 | extracted, E and F | met |
 | power | VDD + VREF + IS power, 20 kHz sine at -1 dBFS, with the logic | <= 50 uW | tt: 42.3 uW without the logic | extracted, E and F | pending: the logic's share is not measured |
 | power_dc (stretch) | DC-input power over the sine's | <= 0.5 | tt: 0.94 without the logic | extracted, E and F | printed only; not measured with the logic |
-| startup_clocks (own) | clocks from EN (bias off before) until within 1 LSB, input 0.75 V | <= 18 | tt 10, ss 10, ff 10 | extracted, E and F | met |
-| startup_wrong_moves (own) | conversions moving away from the input in that run | 0 | tt 0, ss 0, ff 0 | extracted, E and F | met |
+| startup_clocks (own) | clocks from EN (bias off before) until within 1 LSB, input 0.4 V, in the step bench's run | <= 18 | tt 10, ss 11, ff 10 | extracted, H | met |
+| startup_wrong_moves (own) | conversions moving away from the input from EN to the step | 0 | tt 0, ss 0, ff 0 | extracted, H | met |
 | gate_window_lo (own) | lowest input offset from V(code) where GATE opens | >= 1.0 LSB | tt not bracketed (open at 0.6 below code 1), ss 1.15, ff 0.75; on the schematic with reltol=1e-4: tt 1.25, ss 1.15, ff 1.15 (C, abd71e7) | extracted, E and F | pending at tt and ff |
 | gate_window_hi (own) | highest such offset | <= 1.5 LSB | tt not bracketed, ss 1.55, ff 1.75; schematic, reltol=1e-4: 1.35, 1.35, 1.25 | extracted, E and F | pending |
 | gate_window_monotonic (own) | sweeps where GATE closes again | 0 | ss 0, ff 0, tt not measured | extracted, E and F | pending at tt |
@@ -138,22 +161,26 @@ Runs, all with one ngspice thread a run and the configurations' tolerance set
 | bias_compliance, bias_source_current, bias_np_ratio, bias_settle (own) | the bias lines, loaded with every block's gates | >= 1.12 V; 2.85 to 3.6 uA; 0.97 to 1.03; <= 7 us | tt 1.445 V, 3.038 uA, 1.0019, 4.99 us; ss 1.375, 3.012, 1.0020, 5.03; ff 1.511, 3.058, 1.0016, 5.03 | schematic, E and F | met |
 | phase_t_no_rise, phase_t_no_fall, phase_chg_hold, phase_ens_low (own) | the phases' non-overlap, CHG after CLK, ENS low | 2 to 5 ns; 2 to 5 ns; >= 5 ns; held | tt 3.22, 3.08, 11.0 ns; ss 4.30, 4.11, 14.2; ff 2.78, 2.63, 9.6; held at each | schematic, E and F | met |
 | logic_reset | logic outputs unknown after reset (Icarus) | 0 | 0 | RTL, E and F | met |
-| levels_c0, levels_c32, levels_c63 (drawn core, own) | balance levels against their bin centres | within +-0.15 LSB | tt +0.05 / -0.06 / +0.02, ss -0.05 / +0.01 / +0.35, ff +0.48 / -0.02 / -0.24 | extracted, E and F | levels_c32 met; levels_c0 pending at ff, levels_c63 at ss and ff: ~47 fF of top-plate wiring that does not follow the MIM corner |
+| levels_c0, levels_c32, levels_c63 (drawn core, own) | balance levels against their bin centres | within +-0.15 LSB | tt +0.08 / -0.03 / -0.01, ss -0.03 / +0.02 / +0.31, ff +0.51 / +0.01 / -0.38 | extracted, H | levels_c32 met; levels_c0 pending at ff, levels_c63 at ss and ff: ~47 fF of top-plate wiring that does not follow the MIM corner |
 | drc, lvs, pex (drawn core) | both decks, netgen, Magic "c" | clean, match | clean, matched | extracted, E and F | met |
-| sndr, sndr_stretch, agreement | model figures | >= 32 dB, >= 34 dB, <= 0.5 LSB | - | - | pending: the model is not built |
-| logic_bench | failures of the bench around the model | 0 | - | - | pending: needs the model |
-| flow_route, flow_setup, flow_hold | the logic through OpenROAD | 0, >= 0 ns, >= 0 ns | - | - | pending: the flow is not built |
+| sndr | model SNDR, 20 kHz at -1 dBFS, the corner's block parameters (one mismatch sample of the core) | >= 32 dB | tt 34.10, ss 35.40, ff 33.66 | model, H | met |
+| sndr_stretch (stretch) | the same | >= 34 dB | ff 33.66 | model, H | printed only; misses at ff |
+| sndr split (printed) | quantisation alone / mismatch alone / noise alone / ripple alone | - | 34.34 at every corner / tt 34.17, ss 34.77, ff 33.74 / 34.34 / 34.34 | model, H | printed |
+| agreement | mean \|model code - transistor code\| over the ramp's judged conversions, typical parameters | <= 0.5 LSB | tt 0.058 (138 conversions) | model and extracted, H | met |
+| logic_bench | failures of the self-checking bench around the model (Icarus, seeded) | 0 | 0 (2197 conversions, 976 strobes, 1036 idle checks, 17 resets, 8 enable waits) | RTL and model, H | met |
+| flow_route, flow_setup, flow_hold | the logic through the stock OpenROAD flow, slow and fast with a 5% derate | 0, >= 0 ns, >= 0 ns | 0; 21.78 ns (slow); 0.255 ns (fast) | routed, H | met |
 
-Planted faults, all caught in runs E and F: the bank bits 4 and 3 swapped (schematic and layout script;
-dnl_nominal), the logic's reset forgetting sign (logic_reset), and one bank unit's bottom plate
-strapped to the neighbouring bit in the layout script (LVS).
+Planted faults, all caught in run H (the gate fault is new there): the bank bits 4 and 3 swapped (schematic and layout script;
+dnl_nominal), the logic's reset forgetting sign (logic_reset), one bank unit's bottom plate
+strapped to the neighbouring bit in the layout script (LVS), and the time subtractor's gate stage
+given the matched-delay stages' load (g ~2.3 LSB_t at tt; sndr).
 
 At the crossings outside CI (doc/crossings.rst) the bias and phases meet every own row; the gate
 and the Vernier miss theirs at slow-hot, fast-hot at 1.71 V and fast-cold at 1.89 V, as their
 steps follow temperature where the charging source does not
 (doc/notes/crossing-time-temperature.md). What is not met or not built is listed in
 `signoff/pending`, and CI prints it. The ramp's judged codes against their inputs are
-doc/ramp_codes.png (run E's codes, drawn by `tools/plot_ramp.py`).
+doc/ramp_codes.png (run H's codes, drawn by `tools/plot_ramp.py`).
 
 ## Layout of the repository
 
