@@ -19,9 +19,9 @@ XM2 o1 INN tail VSS sky130_fd_pr__nfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 p
 XM2B VDD INN tail VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- MIRROR LOAD ----
-* lvt, long and narrow: low offset within the pair's headroom at 1.71 V
-XM3 d1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM4 o1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* lvt, 9.6 um^2: the largest share of the offset at 0.6/4
+XM3 d1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=8 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XM4 o1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=8 ad=0.348 as=0.348 pd=2.98 ps=2.98
 CWD1 d1 VSS 15f $ * WIRE: pair drains to mirror and enable, ~30 um
 CWO1 o1 VSS 10f $ * WIRE: pair drains to load and stage 2, ~25 um
 
