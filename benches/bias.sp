@@ -8,7 +8,7 @@ RIS vdd is 50meg
 * EN: high for the sweeps, rises at 2 us in the transient
 VEN ens 0 DC {vdd} PWL(0 0 2u 0 2.001u {vdd})
 REN ens en 1k
-X1 vdd 0 is en nb nc pb pc atilev_bias
+X1 vdd 0 is en nb nbc nc pb pc atilev_bias
 
 * ---- CHARGING SOURCES ----
 * VTC's copy, measured: 3 PU + 3 PUC, drain at VX
@@ -31,35 +31,46 @@ VX2 x2 0 0.3
 XN1 n1 nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN2 y nc n1 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 VY y 0 0.9
-* two comparators' units and cascodes, tails off (as while ENS is low)
-XLCU 0 nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5
-XLCC 0 nc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5
+* one unit and cascode on NBC, measured, drain at 0.9 V
+XN3 n3 nbc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN4 yc nc n3 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+VYC yc 0 0.9
+* two comparators' tail and sink units and cascodes, off (as while CHG is low)
+XLCU 0 nbc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8
+XLCC 0 nc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8
 * 26 delay cells' starved sources, idle in triode
 XLDC 0 nb 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=26
 
 .control
 set num_threads=1
 * ---- START-UP ----
-save i(VX) i(VY)
+save i(VX) i(VY) i(VYC)
 tran 10n 22u 0 10n
 let ipb = i(VX)
 let inb = -i(VY)
+let inbc = -i(VYC)
 meas tran ipbf FIND ipb AT=22u
 meas tran inbf FIND inb AT=22u
+meas tran inbcf FIND inbc AT=22u
 let epb = abs(ipb/ipbf - 1)
 let enb = abs(inb/inbf - 1)
+let enbc = abs(inbc/inbcf - 1)
 let tpb = -1
 let tnb = -1
+let tnbc = -1
 meas tran tpb WHEN epb=0.01 CROSS=LAST
 meas tran tnb WHEN enb=0.01 CROSS=LAST
+meas tran tnbc WHEN enbc=0.01 CROSS=LAST
 let spb = (tpb - 2u)*1e6
 let snb = (tnb - 2u)*1e6
-let sall = max(spb, snb)
-if (tpb lt 0) | (tnb lt 0) | (ipbf lt 1e-6) | (inbf lt 0.3e-6)
+let snbc = (tnbc - 2u)*1e6
+let sall = max(spb, max(snb, snbc))
+if (tpb lt 0) | (tnb lt 0) | (tnbc lt 0) | (ipbf lt 1e-6) | (inbf lt 0.3e-6) | (inbcf lt 0.3e-6)
   echo "error: the bias deck's start-up found no settling"
 else
   echo "bias_settle_pb_us = $&spb"
   echo "bias_settle_nb_us = $&snb"
+  echo "bias_settle_nbc_us = $&snbc"
   echo "bias_settle_us = $&sall"
 end
 * ---- SWEEP ----
@@ -91,6 +102,7 @@ else
 end
 op
 echo "bias_nb_v = $&v(nb)"
+echo "bias_nbc_v = $&v(nbc)"
 echo "bias_nc_v = $&v(nc)"
 echo "bias_pb_v = $&v(pb)"
 echo "bias_pc_v = $&v(pc)"

@@ -7,7 +7,7 @@ VDDT vddt 0 {vdd}
 IIS vdd is 1u
 RIS vdd is 50meg
 VEN en 0 {vdd}
-XB vdd 0 is en nb nc pb pc atilev_bias
+XB vdd 0 is en nb nbc nc pb pc atilev_bias
 * ---- LSB_t REPLICA ----
 * C_T of unit MIMs charged by a copy of the converters' source
 XR1 s1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=13 ad=1.508 as=1.508 pd=10.98 ps=10.98

@@ -8,7 +8,7 @@ VDDB vddb 0 {vdd}
 IIS vddb is 1u
 RIS vddb is 50meg
 VEN en 0 {vdd}
-XB vddb 0 is en nb nc pb pc atilev_bias
+XB vddb 0 is en nb nbc nc pb pc atilev_bias
 * VREF 1.1 V through 100 Ohm
 VREF vrefs 0 {1.1 + 0}
 RREF vrefs vref 100
@@ -36,7 +36,7 @@ XBF3 db3s 0 0 vdd vdd db3 sky130_fd_sc_hd__buf_2
 XBF2 db2s 0 0 vdd vdd db2 sky130_fd_sc_hd__buf_2
 XBF1 db1s 0 0 vdd vdd db1 sky130_fd_sc_hd__buf_2
 XBF0 db0s 0 0 vdd vdd db0 sky130_fd_sc_hd__buf_2
-XC vdd 0 vin vref ph_s ph_sb ph_r chg chgb nb nc pb pc db5 db4 db3 db2 db1 db0 cmpv cmpd en atilev_core
+XC vdd 0 vin vref ph_s ph_sb ph_r chg chgb nbc nc pb pc db5 db4 db3 db2 db1 db0 cmpv cmpd atilev_core
 * loads: the time subtractor's input, a kit buffer plus 10 fF
 XLV cmpv 0 0 vdd vdd lv sky130_fd_sc_hd__buf_1
 CLV lv 0 10f
@@ -44,7 +44,7 @@ XLD cmpd 0 0 vdd vdd ld sky130_fd_sc_hd__buf_1
 CLD ld 0 10f
 .control
 set num_threads=1
-save v(vdd) v(chg) v(cmpv) v(cmpd) v(xc.ramp_v) v(vref) i(VDD) i(VREF)
+save v(vdd) v(chg) v(cmpv) v(cmpd) v(xc.ramp_v) v(xc.chgk) v(vref) i(VDD) i(VREF)
 tran 10n 6.75u
 let vh = 0.5*v(vdd)[0]
 * T_V, T_D of conversions 1..6 (first rise of CHG and of each output after that conversion's CLK rise)
@@ -60,6 +60,9 @@ meas tran a6 TRIG v(chg) VAL=$&vh RISE=1 TD=6.5u TARG v(cmpv) VAL=$&vh RISE=1 TD
 * comparator delay in conversion 2: ramp node through V(VREF) to CMP_V
 let rmv = v(xc.ramp_v) - v(vref)
 meas tran c2 TRIG rmv VAL=0 RISE=1 TD=2.5u TARG v(cmpv) VAL=$&vh RISE=1 TD=2.5u
+* blanking in conversion 6 (0.9 V, the earliest crossing): CHG to the output gates' enable, CHG to the ramp's crossing
+meas tran k6 TRIG v(chg) VAL=$&vh RISE=1 TD=6.5u TARG v(xc.chgk) VAL=$&vh RISE=1 TD=6.5u
+meas tran x6 TRIG v(chg) VAL=$&vh RISE=1 TD=6.5u TARG rmv VAL=0 RISE=1 TD=6.5u
 * currents (conversion 2: CLK rise at 2.5 us)
 meas tran q1 AVG i(VDD) FROM=2.52u TO=2.75u
 meas tran q2 AVG i(VDD) FROM=3.1u TO=3.45u
@@ -73,6 +76,8 @@ let tv03 = a4*1e9
 let tv06 = a5*1e9
 let tv09 = a6*1e9
 let tdl = c2*1e9
+let tbk = k6*1e9
+let tx09 = x6*1e9
 let ichg = -q1*1e6
 let iidle = -q2*1e6
 let iref = -q4*1e6
@@ -84,6 +89,8 @@ echo "tv_ns = $&tv06"
 echo "tv_0v3_ns = $&tv03"
 echo "tv_0v9_ns = $&tv09"
 echo "comp_delay_ns = $&tdl"
+echo "blank_ns = $&tbk"
+echo "cross_0v9_ns = $&tx09"
 echo "core_idd_charge_ua = $&ichg"
 echo "core_idd_idle_ua = $&iidle"
 echo "core_iref_ua = $&iref"

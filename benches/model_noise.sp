@@ -10,14 +10,14 @@ VDD vdd 0 {vdd}
 IIS vdd is 1u
 RIS vdd is 50meg
 VEN en 0 {vdd}
-XB vdd 0 is en nb nc pb pc atilev_bias
+XB vdd 0 is en nb nbc nc pb pc atilev_bias
 * VREF 1.1 V through 100 Ohm
 VREF vrefs 0 {1.1 + 0}
 RREF vrefs vref 100
 * ---- COMPARATOR ----
 * INP at VREF through the noise input; INN on VREF, as in the core
 VINP inp vref DC 0 AC 1
-XCMP vdd 0 inp vref en nb nc cv atilev_comp
+XCMP vdd 0 inp vref en 0 nbc nc cv atilev_comp
 * ---- LOADS ----
 * the core's and2 with CHG high, then the time subtractor's input
 XA cv vdd 0 0 vdd vdd cmp sky130_fd_sc_hd__and2_1

@@ -9,7 +9,7 @@ VDDB vddb 0 {vdd+dvdd}
 IIS vddb is 1u
 RIS vddb is 50meg
 VEN en 0 {vdd+dvdd}
-XB vddb 0 is en nb nc pb pc atilev_bias
+XB vddb 0 is en nb nbc nc pb pc atilev_bias
 * VREF 1.1 V through 100 Ohm
 VREF vrefs 0 {1.1 + 0}
 RREF vrefs vref 100
@@ -36,7 +36,7 @@ XBF3 db3s 0 0 vdd vdd db3 sky130_fd_sc_hd__buf_2
 XBF2 db2s 0 0 vdd vdd db2 sky130_fd_sc_hd__buf_2
 XBF1 db1s 0 0 vdd vdd db1 sky130_fd_sc_hd__buf_2
 XBF0 db0s 0 0 vdd vdd db0 sky130_fd_sc_hd__buf_2
-XC vdd 0 vin vref ph_s ph_sb ph_r chg chgb nb nc pb pc db5 db4 db3 db2 db1 db0 cmpv cmpd en atilev_core
+XC vdd 0 vin vref ph_s ph_sb ph_r chg chgb nbc nc pb pc db5 db4 db3 db2 db1 db0 cmpv cmpd atilev_core
 * ---- LOADS ----
 * the time subtractor's input, a kit buffer plus 10 fF
 XLV cmpv 0 0 vdd vdd lv sky130_fd_sc_hd__buf_1

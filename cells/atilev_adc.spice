@@ -6,13 +6,13 @@
 * ---- BIAS ----
 * enabled from the EN pin directly: its lines settle during the logic's enable wait
 XBEN EN VSS VSS VDD VDD en_b sky130_fd_sc_hd__buf_1
-XBIAS VDD VSS IS en_b NB NC PB PC atilev_bias
+XBIAS VDD VSS IS en_b NB NBC NC PB PC atilev_bias
 
 * ---- PHASES ----
 XPH VDD VSS CLK ENS PH_S PH_SB PH_R CHG CHGB atilev_phase
 
 * ---- CORE ----
-XCORE VDD VSS VIN VREF PH_S PH_SB PH_R CHG CHGB NB NC PB PC DB5 DB4 DB3 DB2 DB1 DB0 CMP_V CMP_D ENS
+XCORE VDD VSS VIN VREF PH_S PH_SB PH_R CHG CHGB NBC NC PB PC DB5 DB4 DB3 DB2 DB1 DB0 CMP_V CMP_D
 + atilev_core
 * core to time subtractor, ~100 um each, drawn alike
 CWCV CMP_V VSS 10f $ * WIRE

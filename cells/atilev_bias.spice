@@ -1,13 +1,13 @@
 * atilev_bias: cascode bias lines from the reference current IS
 
-.subckt atilev_bias VDD VSS IS EN NB NC PB PC
+.subckt atilev_bias VDD VSS IS EN NB NBC NC PB PC
 
 * ---- ENABLE ----
 * small and slow: EN is a static pin
 XEP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XEN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 CWEN EN VSS 2f $ * WIRE: pin to inverter and PB, PC switches, ~40 um
-CWENB ENB VSS 3f $ * WIRE: to the three NMOS power-down switches, ~60 um
+CWENB ENB VSS 3f $ * WIRE: to the four NMOS power-down switches, ~60 um
 
 * ---- IS DIODE ----
 * plain diode, no cascode: IS alone sets every line, so there is no zero-current state
@@ -36,6 +36,13 @@ XPNB2 NB PC pnb VDD sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.5 ad=1.508 as=1.508 pd
 XMN1 n1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMC1 NB NC n1 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* ---- NBC ----
+* NB's leg again, for the comparators alone: their turn-on at CHG kicks this line, not NB
+XPNBC1 pnbc PB VDD VDD sky130_fd_pr__pfet_01v8 w=5.2 l=13 ad=1.508 as=1.508 pd=10.98 ps=10.98
+XPNBC2 NBC PC pnbc VDD sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.5 ad=1.508 as=1.508 pd=10.98 ps=10.98
+XMN2 n2 NBC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC2 NBC NC n2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * ---- NC ----
 XPNC1 pnc PB VDD VDD sky130_fd_pr__pfet_01v8 w=5.2 l=13 ad=1.508 as=1.508 pd=10.98 ps=10.98
 XPNC2 NC PC pnc VDD sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.5 ad=1.508 as=1.508 pd=10.98 ps=10.98
@@ -49,10 +56,13 @@ XCPC VDD PC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58
 XCNC VSS NC VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2
 * every delay cell's start kicks NB through its gate-drain overlap
 XCNB VSS NB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2
+* the comparators' turn-on at CHG kicks NBC through their units' channel charge
+XCNBC VSS NBC VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2
 
 * ---- POWER-DOWN ----
 XSIS IS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSNB NB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSNBC NBC ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSNC NC ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSPB PB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSPC PC EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -60,6 +70,7 @@ XSPC PC EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 * ---- LINES ----
 * each line runs to the core, the time subtractor and the Vernier: ~500 um at ~0.08 fF/um
 CWNB NB VSS 40f $ * WIRE: line to every block, ~500 um
+CWNBC NBC VSS 12f $ * WIRE: line to the core's comparators, ~150 um
 CWNC NC VSS 40f $ * WIRE: line to every block, ~500 um
 CWPB PB VSS 40f $ * WIRE: line to every block, ~500 um
 CWPC PC VSS 40f $ * WIRE: line to every block, ~500 um

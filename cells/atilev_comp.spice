@@ -1,6 +1,6 @@
 * atilev_comp: continuous-time ramp comparator
 
-.subckt atilev_comp VDD VSS INP INN EN NB NC OUT
+.subckt atilev_comp VDD VSS INP INN EN ENB NB NC OUT
 
 * ---- TAIL ----
 * two NMOS units (2 uA), shared by both sides of the pair
@@ -33,9 +33,12 @@ XS1 s1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.5
 XS2 s2 EN s1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS3 o2 NC s2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
 CWO2 o2 VSS 10f $ * WIRE: stage 2, enable and inverter, ~20 um
-* EN low: o2 and d1 pulled up, OUT low, no current
+* EN low: o2 and d1 pulled up, OUT low
 XEN1 o2 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XEN2 d1 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* EN low: ~0.2 uA holds o1 a Vgs below INN, so stage 2 starts on and OUT starts low
+XEN3 r1 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XEN4 o1 NB r1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- OUTPUT ----
 XM6 OUT o2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -1,6 +1,6 @@
 * atilev_core: the VTC, the DTC, their comparators and the capacitor bank
 
-.subckt atilev_core VDD VSS VIN VREF PH_S PH_SB PH_R CHG CHGB NB NC PB PC DB5 DB4 DB3 DB2 DB1 DB0 CMP_V CMP_D EN
+.subckt atilev_core VDD VSS VIN VREF PH_S PH_SB PH_R CHG CHGB NBC NC PB PC DB5 DB4 DB3 DB2 DB1 DB0 CMP_V CMP_D
 
 XCAP top_v top_d bp_v bp_o bp_r bp5 bp4 bp3 bp2 bp1 bp0 VSS atilev_capbank
 
@@ -37,10 +37,22 @@ XHVN PC CHGB pcgx_v VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XHVP PC CHG pcgx_v VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XHVU pcgx_v CHGB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
+* ---- BLANKING ----
+* CHG's rise delayed ~30 ns, its fall passed at once: both comparators' start-up
+XBKP yk CHG VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* long-channel pull-down sets the delay
+XBKN yk CHG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* timing capacitance, nfet gate
+XBKC VSS yk VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+CWYK yk VSS 0.5f $ * WIRE: stage to its capacitor and inverter, ~10 um
+XBKI yk VSS VSS VDD VDD chgk sky130_fd_sc_hd__inv_1
+CWCK chgk VSS 2f $ * WIRE: to both output gates, ~40 um
+
 * ---- VTC COMPARATOR ----
-XCMV VDD VSS ramp_v VREF EN NB NC cv atilev_comp
-* output low while CHG is low
-XAV cv CHG VSS VSS VDD VDD CMP_V sky130_fd_sc_hd__and2_1
+* on only while CHG is high
+XCMV VDD VSS ramp_v VREF CHG CHGB NBC NC cv atilev_comp
+* output low until the blanking ends
+XAV cv chgk VSS VSS VDD VDD CMP_V sky130_fd_sc_hd__and2_1
 
 * ---- VTC BOTTOM PLATES ----
 * held at VSS by one unit stub a MIM unit, like the DTC's
@@ -73,8 +85,8 @@ XHDP PC CHG pcgx_d VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 XHDU pcgx_d CHGB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ---- DTC COMPARATOR ----
-XCMD VDD VSS ramp_d VREF EN NB NC cd atilev_comp
-XAD cd CHG VSS VSS VDD VDD CMP_D sky130_fd_sc_hd__and2_1
+XCMD VDD VSS ramp_d VREF CHG CHGB NBC NC cd atilev_comp
+XAD cd chgk VSS VSS VDD VDD CMP_D sky130_fd_sc_hd__and2_1
 
 * ---- DTC BOTTOM-PLATE DRIVERS ----
 * VREF inverters, one unit stub a MIM unit; lvt PMOS for overdrive from 1.1 V

@@ -52,7 +52,7 @@ verdicts. `make crossings` runs each block's shortest bench at the crossings out
                  v
  CLK,RST,EN -> logic (rtl/atilev_logic.sv via d_cosim): enable wait, decoder, accumulator
                  | CODE[5:0], SIGN, STROBE pins; DB[5:0] back to the DTC; ENS to the phases
- atilev_phase: PH_S, PH_R, CHG from CLK      atilev_bias: NB, NC, PB, PC lines from IS (1 uA)
+ atilev_phase: PH_S, PH_R, CHG from CLK      atilev_bias: NB, NBC, NC, PB, PC lines from IS (1 uA)
 ```
 
 Cells (one block a file, hand-written SPICE): `cells/atilev_bias.spice`, `atilev_phase`,
