@@ -15,8 +15,6 @@ XKVP top_v CHGB ramp_v VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 CWRV ramp_v VSS 3f $ * WIRE: ramp node, source to comparator, ~60 um
 * ramp-node reset
 XRV ramp_v PH_R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* ramp-node trim: a fixed charge that balances the DTC top plate's fixed wiring across MIM corners
-XTV VSS ramp_v VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- VTC SOURCE ----
 * three units, 203 um^2 at Vov ~0.3 V: sigma(dI/I) ~0.4%

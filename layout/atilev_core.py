@@ -26,7 +26,16 @@ def g(v):
     return int(round(v * 200.0)) * 5
 
 
+# mirror axis while a mirrored half is drawn (x -> 2 MX - x), else None
+MX = None
+
+
+def mx(x):
+    return x if MX is None else 2 * MX - x
+
+
 def rect(layer, x0, y0, x1, y1):
+    x0, x1 = mx(x0), mx(x1)
     shapes[layer].insert(db.Box(g(min(x0, x1)), g(min(y0, y1)), g(max(x0, x1)), g(max(y0, y1))))
 
 
@@ -40,6 +49,7 @@ stubs = {}
 
 
 def stub(net, region, x, y):
+    x = mx(x)
     stubs.setdefault(net, []).append((region, x, y))
 
 
@@ -114,7 +124,8 @@ def mos(x, y, typ, nets, w, l, nf, row, tap=True):
     xe = max(xr, taps[-1] + 0.6) if taps else xr
     if well:
         wl = x - 2.18 if tap else x - 1.1
-        wells.setdefault((body, row), []).append((wl, y - 0.18, xe + 0.18, y + th + 0.18))
+        w0, w1 = sorted((mx(wl), mx(xe + 0.18)))
+        wells.setdefault((body, row), []).append((w0, y - 0.18, w1, y + th + 0.18))
     if vt:
         rect(vt, x - 0.18, y - 0.18, xr + 0.18, y + w + 0.18)
     return xe
@@ -209,6 +220,11 @@ def via3_array(cx, cy, s):
             sq("via3", cx - span / 2 + 0.1 + i * 0.4, cy - span / 2 + 0.1 + j * 0.4, 0.2)
 
 
+import os
+RING_NET = os.environ.get("RING_NET", "VSS")
+SHIELD = os.environ.get("SHIELD", "")
+
+
 def unit(cx, cy, s, net, up, region):
     """one MIM unit: capm s x s, plate, vias to met4, tab, met2 strip across the channel"""
     h = s / 2
@@ -244,10 +260,12 @@ for r in range(NR):
     # top-plate strip across the inner slots
     sx0, sx1 = slot_x(1) - 2.05, slot_x(NC) + 2.05
     rect("met4", sx0, cy - 0.8, sx1, cy + 0.8)
+    if os.environ.get("ABL"):
+        top.shapes(ly.layer(*LABEL["met4"])).insert(db.Text("strip%d" % r, db.Trans(g(sx0 + 0.5), g(cy))))
     # ring-column dummies, top plate shorted to the plate
     for c, side in ((0, -1), (NC + 1, 1)):
         cx = slot_x(c)
-        unit(cx, cy, 2.0, "VSS", up, pr)
+        unit(cx, cy, 2.0, RING_NET if r not in ROWS_V else "VSS", up, pr)
         ex = cx + side * 2.0
         rect("met3", min(cx + side * 1.14, ex), cy - 1.14, max(cx + side * 1.14, ex), cy + 1.14)
         sq("via3", cx + side * 1.54, cy, 0.2)
@@ -283,27 +301,29 @@ N, P, PL, PH = "nfet_01v8", "pfet_01v8", "pfet_01v8_lvt", "pfet_01v8_hvt"
 
 
 def comp(p, inp, out):
-    """atilev_comp's devices; p prefixes inner nets; o1, o2 and d1 kept short"""
+    """atilev_comp's devices; p prefixes inner nets; the load mirror beside the pair, o1 short"""
     t = lambda n: p + n
     return [
-        ("T1", N, (t("t1"), "NB", "VSS", "VSS"), 2, 8, 2),
-        ("T2", N, (t("t2"), "EN", t("t1"), "VSS"), 2, 0.15, 1),
+        ("T1", N, (t("t1"), "NBC", "VSS", "VSS"), 2, 8, 2),
+        ("T2", N, (t("t2"), "CHG", t("t1"), "VSS"), 2, 0.15, 1),
         ("T3", N, (t("tail"), "NC", t("t2"), "VSS"), 2, 1, 2),
         ("M2B", N, ("VDD", "VREF", t("tail"), "VSS"), 1, 2, 1),
+        ("EN2", P, (t("d1"), "CHG", "VDD", "VDD"), 0.42, 0.15, 1),
+        ("M3", PL, (t("d1"), t("d1"), "VDD", "VDD"), 1.2, 8, 1),
+        ("M4", PL, ("VDD", t("d1"), t("o1"), "VDD"), 1.2, 8, 1),
         ("M1a", N, (t("d1"), inp, t("tail"), "VSS"), 4, 2.5, 1),
         ("M2a", N, (t("o1"), "VREF", t("tail"), "VSS"), 4, 2.5, 1),
         ("M2b", N, (t("o1"), "VREF", t("tail"), "VSS"), 4, 2.5, 1),
         ("M1b", N, (t("d1"), inp, t("tail"), "VSS"), 4, 2.5, 1),
-        ("EN2", P, (t("d1"), "EN", "VDD", "VDD"), 0.42, 0.15, 1),
-        ("M3", PL, (t("d1"), t("d1"), "VDD", "VDD"), 1.2, 8, 1),
-        ("M4", PL, (t("o1"), t("d1"), "VDD", "VDD"), 1.2, 8, 1),
         ("M5", P, (t("o2"), t("o1"), "VDD", "VDD"), 0.84, 1, 1),
-        ("EN1", P, (t("o2"), "EN", "VDD", "VDD"), 0.42, 0.15, 1),
+        ("EN4", N, (t("o1"), "NBC", t("r1"), "VSS"), 0.42, 8, 1),
+        ("EN3", N, (t("r1"), "CHGB", "VSS", "VSS"), 0.42, 0.15, 1),
+        ("EN1", P, (t("o2"), "CHG", "VDD", "VDD"), 0.42, 0.15, 1),
         ("M6", P, (out, t("o2"), "VDD", "VDD"), 0.84, 0.15, 1),
         ("S3", N, (t("o2"), "NC", t("s2"), "VSS"), 2, 1, 2),
         ("M7", N, (out, t("o2"), "VSS", "VSS"), 0.42, 0.15, 1),
-        ("S2", N, (t("s2"), "EN", t("s1"), "VSS"), 2, 0.15, 1),
-        ("S1", N, (t("s1"), "NB", "VSS", "VSS"), 2, 8, 2),
+        ("S2", N, (t("s2"), "CHG", t("s1"), "VSS"), 2, 0.15, 1),
+        ("S1", N, (t("s1"), "NBC", "VSS", "VSS"), 2, 8, 2),
     ]
 
 
@@ -349,17 +369,41 @@ row0_d = [
     ("KDP", P, ("top_d", "CHGB", "ramp_d", "VDD"), 2, 0.15, 1),
     ("RD", N, ("ramp_d", "PH_R", "VSS", "VSS"), 0.42, 0.15, 1),
 ]
-row0_v = [
-    ("RV", N, ("ramp_v", "PH_R", "VSS", "VSS"), 0.42, 0.15, 1),
-    ("KVP", P, ("ramp_v", "CHGB", "top_v", "VDD"), 2, 0.15, 1),
-    ("KVN", N, ("ramp_v", "CHG", "top_v", "VSS"), 1, 0.15, 1),
-    ("SVP", PL, ("VIN", "PH_SB", "top_v", "VDD"), 0.84, 0.35, 1),
-    ("SVN", N, ("VIN", "PH_S", "top_v", "VSS"), 0.42, 0.15, 1),
-    ("TV", N, ("VSS", "ramp_v", "VSS", "VSS"), 2, 2.2, 1),
+TWINS = (("xcmd_", "xcmv_"), ("xad_", "xav_"), ("ramp_d", "ramp_v"), ("top_d", "top_v"),
+         ("cd", "cv"), ("CMP_D", "CMP_V"))
+
+
+def to_v(devs, first=None):
+    """the VTC half: the DTC half's devices on their twin nets (first: a net for the sources)"""
+    out = []
+    for d in devs:
+        a, gt, b, body = d[2]
+        if first and d[0] in first:
+            a = first[d[0]]
+        nets = tuple(twin_v(n) for n in (a, gt, b)) + (body,)
+        out.append((d[0], d[1], nets) + tuple(d[3:]))
+    return out
+
+
+def twin_v(n):
+    for a, b in TWINS:
+        if n.startswith(a):
+            return b + n[len(a):]
+    return n
+
+
+row0_v = to_v(row0_d, {"SDN": "VIN", "SDP": "VIN"})
+row1_d = comp("xcmd_", "ramp_d", "cd") + and2("xad_", "cd", "chgk", "CMP_D")
+row1_v = to_v(row1_d)
+# blanking, between the halves: CHG's rise delayed into chgk, the inverter's output on the axis
+row1_k = [
+    ("BKC", N, ("VSS", "yk", "VSS", "VSS"), 4, 4, 1),
+    ("BKN", N, ("VSS", "CHG", "yk", "VSS"), 0.42, 12, 1),
+    ("BKP", P, ("VDD", "CHG", "yk", "VDD"), 0.42, 0.15, 1),
+    ("KI1", PH, ("VDD", "yk", "chgk", "VDD"), 1.0, 0.15, 1),
+    ("KI0", N, ("chgk", "yk", "VSS", "VSS"), 0.65, 0.15, 1),
 ]
-row1_d = comp("xcmd_", "ramp_d", "cd") + and2("xad_", "cd", "CHG", "CMP_D")
-row1_v = (comp("xcmv_", "ramp_v", "cv") + and2("xav_", "cv", "CHG", "CMP_V"))[::-1]
-row1 = row1_d + row1_v
+row1 = row1_d + row1_k + row1_v
 row2 = []
 for ch in ABBA:
     s = ch.lower()
@@ -407,10 +451,6 @@ for devs in ROWS:
     ns.sort(key=lambda n: n not in ("top_d", "top_v"))
     row_nets.append(ns)
 
-TWINS = (("xcmd_", "xcmv_"), ("xad_", "xav_"), ("ramp_d", "ramp_v"), ("top_d", "top_v"),
-         ("cd", "cv"))
-
-
 def twin(n):
     """a VTC net's DTC counterpart, so that mirrored halves share a track"""
     for a, b in TWINS:
@@ -424,12 +464,17 @@ ORDER = {
     2: ["CHG", "CHGB", "PC", "VSS", None, "pcgx_v", "sv", "pcg_v", "ramp_v", "VDD", "ramp_d", "pcg_d",
         "sd", "pcgx_d"],
     3: ["sv", "VDD", "sd", None, None, "PB"],
+    # twin keys; "VSS shield" keeps the outputs off o1, o2, s1, s2
+    1: ["xcmd_t1", "NBC", "VSS", "xcmd_t2", "CHG", "xcmd_tail", "NC", "VDD", "VREF", "CHGB", "xcmd_r1",
+        "yk", "chgk", "xad_n1", "cd", "CMP_D", "xad_n2", "VSS shield", "xcmd_s1", "xcmd_s2", None,
+        "ramp_d", None, "xcmd_d1", None, "xcmd_o2", None, "xcmd_o1"],
 }
 row_idx = []
 for r, ns in enumerate(row_nets):
     if r in ORDER:
-        assert set(ORDER[r]) - {None} == set(ns), (r, ns)
-        row_idx.append({n: ORDER[r].index(n) for n in ns})
+        tw = (lambda n: twin(n)) if r == 1 else (lambda n: n)
+        assert set(ORDER[r]) - {None, "VSS shield"} == {tw(n) for n in ns}, (r, ns)
+        row_idx.append({n: ORDER[r].index(tw(n)) for n in ns})
         continue
     keys = []
     for n in ns:
@@ -490,14 +535,17 @@ for r, devs in enumerate(ROWS):
     ch_bot = ch_top - (max(row_idx[r].values()) + 1) * 0.8 - 0.3
     yr = ch_bot - 0.3 - 0.16 - VIA_DY - wmax
     if r in HALVES:
-        # DTC half left of the axis, VTC half mirrored to its right
+        # DTC half left of the axis, the VTC half its mirror image, taps and contacts too
         left, right = HALVES[r]
         wl = place(left, 0.0, r, False) + 2.0
-        xl = (XA + 3.0) if r == 0 else XC - 1.5 - wl + 2.0
-        xe = place(left, xl, r)
-        wr = place(right, 0.0, r, False) + 2.0
-        xr0 = 2 * XC - (xl - 2.0) - wr + 2.0 if r == 0 else XC + 3.5
-        place(right, xr0, r)
+        wk = place(row1_k, 0.0, r, False) + 2.0 if r == 1 else 0.0
+        xl = (XA + 3.0) if r == 0 else XC - wk / 2 - 1.5 - wl + 2.0
+        place(left, xl, r)
+        MX = XC
+        place(right, xl, r)
+        MX = None
+        if r == 1:
+            place(row1_k, XC - wk / 2 + 2.0, r)
     else:
         w = place(devs, 0.0, r, False) + 2.0
         place(devs, XC - w / 2 + 2.0, r)
@@ -505,8 +553,8 @@ for r, devs in enumerate(ROWS):
     y_top = yr - 0.18 - 1.5
 
 # ---- SPINES ----
-PORTS = ["VDD", "VSS", "VIN", "VREF", "PH_S", "PH_SB", "PH_R", "CHG", "CHGB", "NB", "NC", "PB", "PC",
-         "DB5", "DB4", "DB3", "DB2", "DB1", "DB0", "CMP_V", "CMP_D", "EN"]
+PORTS = ["VDD", "VSS", "VIN", "VREF", "PH_S", "PH_SB", "PH_R", "CHG", "CHGB", "NBC", "NC", "PB", "PC",
+         "DB5", "DB4", "DB3", "DB2", "DB1", "DB0", "CMP_V", "CMP_D"]
 
 
 def regions(net):
@@ -519,8 +567,12 @@ def regions(net):
 spine_nets = [n for n in stubs if n in PORTS or len(regions(n)) > 1]
 spine_nets.sort(key=lambda n: (n not in PORTS, PORTS.index(n) if n in PORTS else 0, n))
 SP0 = JL - 2.0
-left = [n for n in spine_nets if n in PORTS or n in TRACKS]
+# the VTC's own ports on its side: CMP_V the mirror image of CMP_D, VIN beside it
+RIGHT = ("CMP_V", "VIN")
+left = [n for n in spine_nets if (n in PORTS or n in TRACKS) and n not in RIGHT]
 spine_x = {n: SP0 - i * 1.0 for i, n in enumerate(left)}
+spine_x["CMP_V"] = 2 * XC - spine_x["CMP_D"]
+spine_x["VIN"] = spine_x["CMP_V"] + 1.0
 # inner nets: a spine of their own at the middle of their stubs, clear of the others
 taken = list(spine_x.values()) + [JL, JR]
 # the ramp nodes' spines mirror each other about the axis
@@ -553,10 +605,20 @@ for r, (ch_bot, ch_top, yr, wmax) in enumerate(row_geo):
         if n == "top_d":
             xs.append(JL)
             jy_d = by
+            if os.environ.get("ABL"):
+                top.shapes(ly.layer(*LABEL["met3"])).insert(db.Text("bus_d", db.Trans(g(JL + 1.0), g(by))))
         if n == "top_v":
             xs.append(JR)
             jy_v = by
         rect("met3", min(xs) - 0.25, by - 0.25, max(xs) + 0.25, by + 0.25)
+
+# comparator row: the VSS shield track, and VSS dummies mirroring the left spines' crossings
+ch_bot1, ch_top1, yr1, _ = row_geo[1]
+x1 = max(x for n in row_nets[1] for reg, x, _ in stubs[n] if reg == 1)
+sy = ch_top1 - 0.3 - 0.25 - ORDER[1].index("VSS shield") * 0.8
+rect("met3", spine_x["VSS"] - 0.25, sy - 0.25, x1 + 0.25, sy + 0.25)
+sq("via3", spine_x["VSS"], sy, 0.2)
+spine_pts["VSS"].append(sy)
 
 # array tracks (met1) to their spines
 for n in TRACKS:
@@ -580,15 +642,30 @@ for reg, x, y in stubs["VSS"]:
         sq("via3", sx, y, 0.2)
         spine_pts["VSS"].append(y)
 
+spine_y = {}
 for n, pts in spine_pts.items():
     sx = spine_x[n]
     y0, y1 = min(pts), max(pts)
     if n in PORTS:
         y0 = min(y0, y_top - 2.0)
     rect("met4", sx - 0.2, y0 - 0.3, sx + 0.2, y1 + 0.3)
+    spine_y[n] = (y0 - 0.3, y1 + 0.3)
     if n in PORTS:
         top.shapes(ly.layer(*PIN["met4"])).insert(db.Box(g(sx - 0.2), g(y0 - 0.3), g(sx + 0.2), g(y0 + 0.7)))
         top.shapes(ly.layer(*LABEL["met4"])).insert(db.Text(n, db.Trans(g(sx), g(y0 + 0.2))))
+
+# VSS dummies on the VTC half where a left spine crosses the DTC half of the comparator row
+vy = ch_top1 - 0.3 - 0.25 - row_idx[1]["VSS"] * 0.8
+for n in left:
+    y0, y1 = max(spine_y[n][0], yr1 - 0.5), min(spine_y[n][1], ch_top1 + 0.4)
+    xm = 2 * XC - spine_x[n]
+    if y1 <= y0 or any(abs(xm - spine_x[m]) < 0.5 for m in RIGHT):
+        continue
+    rect("met4", xm - 0.2, y0, xm + 0.2, y1)
+    ys = [y for y in (vy, sy) if y0 < y < y1]
+    if not ys:
+        raise SystemExit("dummy for %s misses both VSS tracks" % n)
+    sq("via3", xm, ys[0], 0.2)
 
 # joiners
 for jx, jy, rows, name in ((JL, jy_d, set(range(NR)) - ROWS_V, "top_d"), (JR, jy_v, ROWS_V, "top_v")):
@@ -598,6 +675,19 @@ for jx, jy, rows, name in ((JL, jy_d, set(range(NR)) - ROWS_V, "top_d"), (JR, jy
     rect("met4", jx - 0.6, jy - 0.6, jx + 0.6, jy + 0.6)
     sq("via3", jx, jy, 0.2)
     top.shapes(ly.layer(*LABEL["met5"])).insert(db.Text(name, db.Trans(g(jx), g(jy + 2.0))))
+
+# top_d's joiner shield (experiment)
+if SHIELD:
+    ys = sorted(y for reg, x, y in stubs[SHIELD] if isinstance(reg, tuple) and reg[0] == "track")
+    y0, y1 = jy_d + 0.6 + 0.5, max(row_y[r] for r in set(range(NR)) - ROWS_V) + 0.8
+    rect("met4", JL - 1.0, y0, JL + 1.0, y1)
+    for ty in ys:
+        if y0 < ty < y1:
+            sq("via1", JL, ty, 0.15)
+            rect("met2", JL - 0.3, ty - 0.3, JL + 0.3, ty + 0.3)
+            sq("via2", JL, ty, 0.2)
+            rect("met3", JL - 0.3, ty - 0.3, JL + 0.3, ty + 0.3)
+            sq("via3", JL, ty, 0.2)
 
 # inner labels on their spines
 for n in ("ramp_v", "ramp_d"):
