@@ -54,8 +54,8 @@ XAV cv chgk VSS VSS VDD VDD CMP_V sky130_fd_sc_hd__and2_1
 
 * ---- VTC BOTTOM PLATES ----
 * held at VSS by one unit stub a MIM unit, like the DTC's
-XDVN bp_v VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=113
-XDVP bp_v VDD VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=113
+XDVN bp_v VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=118
+XDVP bp_v VDD VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=118
 
 * ---- DTC ----
 * reset gate: a copy of the sampling gate, so both top plates carry equal C_s
@@ -92,8 +92,8 @@ XAD cd chgk VSS VSS VDD VDD CMP_D sky130_fd_sc_hd__and2_1
 XDON bp_o CHGB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=33
 XDOP bp_o CHGB VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=33
 * C_r: always VSS
-XDRN bp_r VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=19
-XDRP bp_r VDD VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=19
+XDRN bp_r VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=23
+XDRP bp_r VDD VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=23
 * code bits: NAND(CHG, DBk), then the VREF inverter
 XNA5 CHG DB5 VSS VSS VDD VDD nb5 sky130_fd_sc_hd__nand2_1
 XNA4 CHG DB4 VSS VSS VDD VDD nb4 sky130_fd_sc_hd__nand2_1

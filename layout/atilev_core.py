@@ -140,8 +140,8 @@ TRACKS = ["bp_v", "bp_o", "bp_r", "bp5", "bp4", "bp3", "bp2", "bp1", "bp0", "VSS
 NC, NR = 20, 12              # inner slots
 ROWS_V = {0, 3, 4, 7, 8, 11}  # ABBA by rows: VTC rows, the rest DTC
 # unit counts: VTC and C_r full units and the size of each one's fractional unit (um)
-NV, NRF = 112, 18
-FRAC = {"bp_v": 1, "bp_o": 1.37, "bp_r": 2.2}
+NV, NRF = 117, 22
+FRAC = {"bp_v": 1.03, "bp_o": 1.37, "bp_r": 1.49}
 XA = 0.0
 
 
@@ -220,17 +220,30 @@ def via3_array(cx, cy, s):
             sq("via3", cx - span / 2 + 0.1 + i * 0.4, cy - span / 2 + 0.1 + j * 0.4, 0.2)
 
 
-import os
-RING_NET = os.environ.get("RING_NET", "VSS")
-SHIELD = os.environ.get("SHIELD", "")
+# ---- DTC TOP PLATE'S FIXED CAPACITANCE ----
+# what the DTC top plate sees besides its MIM is held to the VTC's share per Cu on the bits, and
+# put on bp_o (always switched) where it would stay at VSS (doc/notes/core-levels-mim-corner.md)
+JFRAC = 0.8          # share of the joiner's shield on the bits
+JSM = 1.0            # the shield's margin beyond the joiner
+DH, DW, XDR = 35.0, 10.0, 88.5   # the ramp-node balance plate: height, width, left edge
 
 
-def unit(cx, cy, s, net, up, region):
-    """one MIM unit: capm s x s, plate, vias to met4, tab, met2 strip across the channel"""
+def ring_net(r, c):
+    """the end dummies' net: VSS beside the VTC's rows, bp_o beside the DTC's,
+    two on bits 1 and 0 for their share"""
+    if r in ROWS_V:
+        return "VSS"
+    return {(1, NC + 1): "bp1", (2, NC + 1): "bp0"}.get((r, c), "bp_o")
+
+
+def unit(cx, cy, s, net, up, region, cap=True):
+    """one MIM unit: capm s x s, plate, vias to met4, tab, met2 strip across the channel
+    cap: False draws the plate alone"""
     h = s / 2
-    rect("capm", cx - h, cy - h, cx + h, cy + h)
     rect("met3", cx - h - 0.14, cy - h - 0.14, cx + h + 0.14, cy + h + 0.14)
-    via3_array(cx, cy, s)
+    if cap:
+        rect("capm", cx - h, cy - h, cx + h, cy + h)
+        via3_array(cx, cy, s)
     d = 1 if up else -1
     sx = cx + d * 0.4
     ty0 = cy + d * 1.39                       # tab via, the same for every unit
@@ -249,6 +262,9 @@ def unit(cx, cy, s, net, up, region):
 
 x_left = slot_x(0) - PX / 2
 x_right = slot_x(NC + 1) + PX / 2
+# joiners: met5 down the array's sides into the first row's channel; the DTC's wide, over its shield
+JWD = 6.0
+JL, JR = x_left - 0.8 - 0.4 - JWD / 2, x_right + 2.0
 for r in range(NR):
     cy = row_y[r]
     up = r % 2 == 0
@@ -257,15 +273,16 @@ for r in range(NR):
         gsz = GRP[(r, c)]
         if gsz:
             unit(slot_x(c + 1), cy, gsz[1], gsz[0], up, pr)
+        elif r not in ROWS_V:
+            # an empty DTC slot: a bp_o plate under the strip
+            unit(slot_x(c + 1), cy, 2.0, "bp_o", up, pr, cap=False)
     # top-plate strip across the inner slots
     sx0, sx1 = slot_x(1) - 2.05, slot_x(NC) + 2.05
     rect("met4", sx0, cy - 0.8, sx1, cy + 0.8)
-    if os.environ.get("ABL"):
-        top.shapes(ly.layer(*LABEL["met4"])).insert(db.Text("strip%d" % r, db.Trans(g(sx0 + 0.5), g(cy))))
     # ring-column dummies, top plate shorted to the plate
     for c, side in ((0, -1), (NC + 1, 1)):
         cx = slot_x(c)
-        unit(cx, cy, 2.0, RING_NET if r not in ROWS_V else "VSS", up, pr)
+        unit(cx, cy, 2.0, ring_net(r, c), up, pr)
         ex = cx + side * 2.0
         rect("met3", min(cx + side * 1.14, ex), cy - 1.14, max(cx + side * 1.14, ex), cy + 1.14)
         sq("via3", cx + side * 1.54, cy, 0.2)
@@ -276,7 +293,7 @@ for r in range(NR):
         jx = x_right + 2.0
     else:
         vx = sx0 + 0.59
-        jx = x_left - 2.0
+        jx = JL
     sq("via4", vx, cy, 0.8)
     rect("met5", min(vx, jx) - 0.71, cy - 0.8, max(vx, jx) + 0.71, cy + 0.8)
 
@@ -292,8 +309,6 @@ for cy in (ring_lo, ring_hi):
             sq("via3", cx + PX / 2, cy, 0.2)
     stub("VSS", ("ring", cy), slot_x(0) - 1.14, cy)
 
-# joiners: met5 down the array's sides into the first row's channel
-JL, JR = x_left - 2.0, x_right + 2.0
 
 # ---- ROWS ----
 # (name, type, (a, gate, b, body), w, l, nf)
@@ -464,6 +479,9 @@ ORDER = {
     2: ["CHG", "CHGB", "PC", "VSS", None, "pcgx_v", "sv", "pcg_v", "ramp_v", "VDD", "ramp_d", "pcg_d",
         "sd", "pcgx_d"],
     3: ["sv", "VDD", "sd", None, None, "PB"],
+    # twin keys; the DTC's top-plate bus between two bp_o shields
+    0: ["bp_o shield", "top_d", "bp_o shield 2", "VSS", "PH_S", "PH_SB", "VDD", "CHG", "ramp_d", "CHGB",
+        "PH_R", "VIN"],
     # twin keys; "VSS shield" keeps the outputs off o1, o2, s1, s2
     1: ["xcmd_t1", "NBC", "VSS", "xcmd_t2", "CHG", "xcmd_tail", "NC", "VDD", "VREF", "CHGB", "xcmd_r1",
         "yk", "chgk", "xad_n1", "cd", "CMP_D", "xad_n2", "VSS shield", "xcmd_s1", "xcmd_s2", None,
@@ -472,8 +490,9 @@ ORDER = {
 row_idx = []
 for r, ns in enumerate(row_nets):
     if r in ORDER:
-        tw = (lambda n: twin(n)) if r == 1 else (lambda n: n)
-        assert set(ORDER[r]) - {None, "VSS shield"} == {tw(n) for n in ns}, (r, ns)
+        tw = (lambda n: twin(n)) if r in (0, 1) else (lambda n: n)
+        sh = {"VSS shield", "bp_o shield", "bp_o shield 2"}
+        assert set(ORDER[r]) - {None} - sh == {tw(n) for n in ns}, (r, ns)
         row_idx.append({n: ORDER[r].index(tw(n)) for n in ns})
         continue
     keys = []
@@ -566,7 +585,7 @@ def regions(net):
 
 spine_nets = [n for n in stubs if n in PORTS or len(regions(n)) > 1]
 spine_nets.sort(key=lambda n: (n not in PORTS, PORTS.index(n) if n in PORTS else 0, n))
-SP0 = JL - 2.0
+SP0 = JL - JWD / 2 - JSM - 1.0
 # the VTC's own ports on its side: CMP_V the mirror image of CMP_D, VIN beside it
 RIGHT = ("CMP_V", "VIN")
 left = [n for n in spine_nets if (n in PORTS or n in TRACKS) and n not in RIGHT]
@@ -605,11 +624,12 @@ for r, (ch_bot, ch_top, yr, wmax) in enumerate(row_geo):
         if n == "top_d":
             xs.append(JL)
             jy_d = by
-            if os.environ.get("ABL"):
-                top.shapes(ly.layer(*LABEL["met3"])).insert(db.Text("bus_d", db.Trans(g(JL + 1.0), g(by))))
         if n == "top_v":
             xs.append(JR)
             jy_v = by
+        if n == "ramp_v" and r == 0:
+            xs.append(XDR)
+            ry_v = by
         rect("met3", min(xs) - 0.25, by - 0.25, max(xs) + 0.25, by + 0.25)
 
 # comparator row: the VSS shield track, and VSS dummies mirroring the left spines' crossings
@@ -619,6 +639,15 @@ sy = ch_top1 - 0.3 - 0.25 - ORDER[1].index("VSS shield") * 0.8
 rect("met3", spine_x["VSS"] - 0.25, sy - 0.25, x1 + 0.25, sy + 0.25)
 sq("via3", spine_x["VSS"], sy, 0.2)
 spine_pts["VSS"].append(sy)
+
+# switch row: bp_o shields on both sides of the DTC's top-plate bus, from bp_o's spine
+ch_bot0, ch_top0, _, _ = row_geo[0]
+xd = max(x for reg, x, _ in stubs["top_d"] if reg == 0) + 1.0
+for k in ("bp_o shield", "bp_o shield 2"):
+    y = ch_top0 - 0.3 - 0.25 - ORDER[0].index(k) * 0.8
+    rect("met3", spine_x["bp_o"] - 0.25, y - 0.25, xd, y + 0.25)
+    sq("via3", spine_x["bp_o"], y, 0.2)
+    spine_pts["bp_o"].append(y)
 
 # array tracks (met1) to their spines
 for n in TRACKS:
@@ -670,24 +699,46 @@ for n in left:
 # joiners
 for jx, jy, rows, name in ((JL, jy_d, set(range(NR)) - ROWS_V, "top_d"), (JR, jy_v, ROWS_V, "top_v")):
     yt = max(row_y[r] for r in rows)
-    rect("met5", jx - 0.8, jy - 0.8, jx + 0.8, yt + 0.8)
+    hw = JWD / 2 if name == "top_d" else 0.8
+    rect("met5", jx - hw, jy - 0.8, jx + hw, yt + 0.8)
     sq("via4", jx, jy, 0.8)
     rect("met4", jx - 0.6, jy - 0.6, jx + 0.6, jy + 0.6)
     sq("via3", jx, jy, 0.2)
     top.shapes(ly.layer(*LABEL["met5"])).insert(db.Text(name, db.Trans(g(jx), g(jy + 2.0))))
 
-# top_d's joiner shield (experiment)
-if SHIELD:
-    ys = sorted(y for reg, x, y in stubs[SHIELD] if isinstance(reg, tuple) and reg[0] == "track")
-    y0, y1 = jy_d + 0.6 + 0.5, max(row_y[r] for r in set(range(NR)) - ROWS_V) + 0.8
-    rect("met4", JL - 1.0, y0, JL + 1.0, y1)
-    for ty in ys:
-        if y0 < ty < y1:
-            sq("via1", JL, ty, 0.15)
-            rect("met2", JL - 0.3, ty - 0.3, JL + 0.3, ty + 0.3)
-            sq("via2", JL, ty, 0.2)
-            rect("met3", JL - 0.3, ty - 0.3, JL + 0.3, ty + 0.3)
-            sq("via3", JL, ty, 0.2)
+# ---- DTC JOINER SHIELD ----
+# metal4 under top_d's joiner in segments: bits by weight, the rest on bp_o (always switched);
+# each segment tied by a metal3 riser to its own track in the nearest channel
+segs = [("bp_o", 1.0 - JFRAC)] + [(n, JFRAC * w / 30.0) for n, w in
+                                   (("bp5", 16), ("bp4", 8), ("bp3", 4), ("bp2", 2))]
+y0 = jy_d + 0.6 + 0.6
+y1 = max(row_y[r] for r in set(range(NR)) - ROWS_V) + 0.8
+avail = y1 - y0 - 0.4 * (len(segs) - 1)
+sx0s, sx1s = JL - JWD / 2 - JSM, x_left + 0.14 - 0.4
+for i, (n, f) in enumerate(segs):
+    ya, yb = y0, y0 + avail * f
+    y0 = yb + 0.4
+    rect("met4", sx0s, ya, sx1s, yb)
+    tys = [y for reg, x, y in stubs[n] if isinstance(reg, tuple) and reg[0] == "track"]
+    ym = (ya + yb) / 2
+    ty = min(tys, key=lambda t: abs(t - ym))
+    yv = min(max(ty, ya + 0.3), yb - 0.3)
+    rx = sx0s + 0.45 + 0.8 * i
+    sq("via1", rx, ty, 0.15)
+    rect("met2", rx - 0.2, ty - 0.2, rx + 0.2, ty + 0.2)
+    sq("via2", rx, ty, 0.2)
+    rect("met3", rx - 0.2, min(ty, yv) - 0.2, rx + 0.2, max(max(ty, yv) + 0.2, min(ty, yv) + 0.4))
+    sq("via3", rx, yv, 0.2)
+
+# ---- RAMP-NODE BALANCE ----
+# metal4 on ramp_v over a VSS metal3 plate, right of the array: the DTC top plate's fixed
+# capacitance to static nets is charged from 0 to VREF each conversion, and so is this
+yb0 = ring_lo - 1.14
+rect("met3", XDR - 1.0, yb0, XDR + DW + 0.5, yb0 + DH + 1.0)
+rect("met3", slot_x(NC + 1), ring_lo - 1.0, XDR - 1.0, ring_lo + 1.0)
+rect("met4", XDR - 0.3, ry_v - 0.3, XDR + 0.3, yb0 + 0.5)
+sq("via3", XDR, ry_v, 0.2)
+rect("met4", XDR - 0.3, yb0 + 0.5, XDR + DW, yb0 + 0.5 + DH)
 
 # inner labels on their spines
 for n in ("ramp_v", "ramp_d"):
