@@ -9,7 +9,7 @@ XT1 t1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.5
 XT2 t2 EN t1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * cascodes keep the tail's output resistance
 XT3 tail NC t2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
-CWT tail VSS 20f $ * WIRE: pair's sources, bleeder and cascode on one bus, ~30 um
+CWT tail VSS 34f $ * WIRE: pair's sources, bleeder and cascode on one bus, as extracted
 
 * ---- INPUT PAIR ----
 * 20 um^2 each, moderate inversion at 1 uA
@@ -22,8 +22,8 @@ XM2B VDD INN tail VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps
 * lvt, 9.6 um^2: the largest share of the offset at 0.6/4
 XM3 d1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=8 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XM4 o1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=8 ad=0.348 as=0.348 pd=2.98 ps=2.98
-CWD1 d1 VSS 15f $ * WIRE: pair drains to mirror and enable, ~30 um
-CWO1 o1 VSS 10f $ * WIRE: pair drains to load and stage 2, ~25 um
+CWD1 d1 VSS 16f $ * WIRE: pair drains to mirror and enable, as extracted
+CWO1 o1 VSS 9f $ * WIRE: pair drains to load and stage 2, as extracted
 
 * ---- STAGE 2 ----
 * weak PMOS: trips close to o1's rest, so o1 swings little; 0.84 wide against its spread
@@ -32,7 +32,7 @@ XM5 o2 o1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26
 XS1 s1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
 XS2 s2 EN s1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS3 o2 NC s2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
-CWO2 o2 VSS 10f $ * WIRE: stage 2, enable and inverter, ~20 um
+CWO2 o2 VSS 11f $ * WIRE: stage 2, enable and inverter, as extracted
 * EN low: o2 and d1 pulled up, OUT low
 XEN1 o2 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XEN2 d1 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -8,11 +8,11 @@ XCAP top_v top_d bp_v bp_o bp_r bp5 bp4 bp3 bp2 bp1 bp0 VSS atilev_capbank
 * sampling gate: lvt PMOS passes 0.9 V at ss; both halves small against injection tilt
 XSVN VIN PH_S top_v VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSVP VIN PH_SB top_v VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-CWV top_v VSS 2f $ * WIRE: top-plate route over the array, ~150 um
+CWV top_v VSS 115f $ * WIRE: strips, joiner and bus, as extracted
 * connect switch: PMOS side conducts near VREF
 XKVN top_v CHG ramp_v VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKVP top_v CHGB ramp_v VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-CWRV ramp_v VSS 3f $ * WIRE: ramp node, source to comparator, ~60 um
+CWRV ramp_v VSS 108f $ * WIRE: ramp node with its balance plate, as extracted
 * ramp-node reset
 XRV ramp_v PH_R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -36,15 +36,15 @@ XHVP PC CHG pcgx_v VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 XHVU pcgx_v CHGB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ---- BLANKING ----
-* CHG's rise delayed ~30 ns, its fall passed at once: both comparators' start-up
+* CHG's rise delayed ~40 ns, its fall passed at once: both comparators' start-up
 XBKP yk CHG VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * long-channel pull-down sets the delay
 XBKN yk CHG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * timing capacitance, nfet gate
 XBKC VSS yk VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-CWYK yk VSS 0.5f $ * WIRE: stage to its capacitor and inverter, ~10 um
+CWYK yk VSS 19f $ * WIRE: stage to its capacitor and inverter, as extracted
 XBKI yk VSS VSS VDD VDD chgk sky130_fd_sc_hd__inv_1
-CWCK chgk VSS 2f $ * WIRE: to both output gates, ~40 um
+CWCK chgk VSS 28f $ * WIRE: to both output gates, as extracted
 
 * ---- VTC COMPARATOR ----
 * on only while CHG is high
@@ -61,10 +61,10 @@ XDVP bp_v VDD VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0
 * reset gate: a copy of the sampling gate, so both top plates carry equal C_s
 XSDN VSS PH_S top_d VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSDP VSS PH_SB top_d VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-CWD top_d VSS 2f $ * WIRE: top-plate route, drawn like the VTC's
+CWD top_d VSS 150f $ * WIRE: strips, shielded joiner and bus, as extracted
 XKDN top_d CHG ramp_d VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKDP top_d CHGB ramp_d VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-CWRD ramp_d VSS 3f $ * WIRE: ramp node, drawn like the VTC's
+CWRD ramp_d VSS 66f $ * WIRE: ramp node, as extracted
 XRD ramp_d PH_R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- DTC SOURCE ----
