@@ -10,6 +10,8 @@
 #   make test     what CI runs: builds, the own tests, `signoff run` on each configuration in
 #                 signoff/, and the pending list
 #   make crossings  each block's shortest bench at the crossings (outside CI, two runs at a time)
+#   make offset_sens  the offset's variance device by device on the extracted core at tt (two
+#                 runs at a time, ~20 minutes); the 30-sample sigma beside it with MC=1
 #   make clean    removes what these targets built
 # No -march=native anywhere: gcc 12.2 miscompiles under it on some hosts.
 
@@ -18,7 +20,7 @@ BUILD   := build
 RTL_OUT := $(BUILD)/rtl
 RTL_SRC := rtl/atilev_cosim.v rtl/atilev_logic.sv
 
-.PHONY: all cosim logic sndr layout ramp test pytest signoff clean crossings
+.PHONY: all cosim logic sndr layout ramp test pytest signoff clean crossings offset_sens
 
 all: cosim logic layout
 
@@ -80,6 +82,14 @@ test: all pytest signoff
 # each block's shortest bench at the crossings, outside CI (crossings/atilev_crossings.toml)
 crossings:
 	crossings/run.sh
+
+# the offset deck as signoff builds it, then one run a device shifted by the kit's +1 sigma
+SENS_MC := $(if $(MC),--mc-dir $(BUILD)/offset_mc)
+offset_sens: layout
+	signoff sim signoff/atilev.toml offset --corner tt_1v80_27C --samples 0
+	$(if $(MC),signoff sim -j 2 --out $(BUILD)/offset_mc signoff/atilev.toml offset \
+		--corner tt_1v80_27C --samples 30)
+	python3 tools/offset_sensitivity.py --jobs 2 $(SENS_MC)
 
 clean:
 	rm -rf $(RTL_OUT) $(BUILD)/tests/logic $(BUILD)/layout $(BUILD)/model
