@@ -8,7 +8,9 @@ finding when it was made. This table keeps each failing case, its severity, the 
 bench or run that covers it in this project now, or "not covered yet" with the reason.
 
 The review of the first cut (whole ADC at three corners, schematic) added DR-11 to DR-15; each
-was worked through the landed circuit and its run costs before the fix.
+was worked through the landed circuit and its run costs before the fix. The review of the drawn
+core (on CI's extracted netlist, with short runs on copies) added DR-16 to DR-25; DR-19 and DR-21
+to DR-25 belong to later work and stand open below.
 
 Views: "schematic" is the hand-written transistor netlist with estimated wire loads; "extracted"
 is the drawn core's netlist with its capacitances, simulated with the rest as schematic.
@@ -166,3 +168,88 @@ is the drawn core's netlist with its capacitances, simulated with the rest as sc
        0.005 LSB; doc/notes/core-bench-max-step.md); the two sign-off runs share the cores.
      - doc/run_times.rst (each bench's wall and summed run time from the last local CI run: about
        an hour on 8 cores, past the 45-minute goal, with the measurements that bound it)
+   * - DR-16
+     - The idle strobe at ff is the layout: CMP_V's bus crossed the DTC half of the comparator row
+       and coupled 0.50 fF into the DTC comparator's o2; the row's halves were mirrored in device
+       order only, and the DTC comparator's o1, o2 and tail carried 3 to 7% more capacitance. At
+       ff the outputs of a 0.83 LSB input came 3.37 ns apart, past the gate.
+     - fails step_idle at ff, the gate window at ff and tt
+     - The switch and comparator rows' VTC halves drawn as true mirror images of the DTC halves;
+       CMP_V's spine (and VIN's) on the VTC's side; VSS dummies where the left spines cross the
+       DTC comparator; a VSS shield track between the outputs and o1, o2, s1, s2; the load mirror
+       beside the pair (o1 9.06 / 9.06 fF, o2 11.70 / 11.68, VTC / DTC). No coupling from one
+       half into the other comparator's inner nodes is left in the extraction
+       (doc/notes/core-comp-matched-pair.md).
+     - own row comp_skew (benches/skew.sp, signoff/atilev_core.toml, three corners, reltol = 1e-4);
+       step_idle and the gate-window rows at three corners on the extracted core
+   * - DR-17
+     - The levels move with the MIM corner: the DTC top plate's fixed capacitance to static nets
+       (27 fF to VSS) is charged from 0 each conversion, an offset term, while the bits carried
+       0.58 to 0.63 fF a Cu against the VTC top plate's ~0.85; the MOS trim on ramp_v carried
+       charge that follows the transistor corner.
+     - fails levels at ss and ff; costs the gate window
+     - Trim removed. The bits carry the VTC's fixed capacitance per Cu, from a metal4 shield under
+       the DTC's joiner in segments by weight (bits 5 to 2), two end dummies (bits 1 and 0); what
+       would stay at VSS moved onto bp_o (end dummies, the shield's rest, shields beside the
+       top-plate bus), which is switched at every code. The fixed capacitance left on the DTC top
+       plate is balanced by a metal plate on ramp_v (~40 fF), charged from 0 like it: the two ramp
+       nodes differ on purpose, and the two converters' totals are equal (1340 fF), so both ramps
+       share their slope. Counts refitted at tt (VTC 117.30 Cu, C_r 22.58 Cu). A deviation from the
+       fix as written ("equal ramp-node C"): with 18 fF of top_d's wiring still at VSS after the
+       shields, equal ramp nodes left a +-0.6 LSB offset across the MIM corner
+       (doc/notes/core-levels-mim-corner.md).
+     - own rows levels_c0, levels_c32, levels_c63 at three corners on the extracted core; the
+       levels at the crossings (doc/crossings.rst)
+   * - DR-18
+     - Offset sigma 0.54 LSB on the extraction, 54% of its variance from the comparator's 0.6/4
+       load mirror; 0.14 LSB of margin at -3 sigma.
+     - thin margin on offset
+     - Load mirror at 1.2/8; o1's and o2's wiring cut by a third (12.7 to 9.1 fF, 12.9 to 11.7);
+       stage 2 kept at 2 uA (see DR-20). The offset's variance device by device
+       (tools/offset_sensitivity.py, doc/notes/core-comp-offset-sensitivity.md).
+     - row offset (30 samples, extracted core, within +-1.6 LSB as this project's margin)
+   * - DR-19
+     - The gate and Vernier delays do not track the charging current over temperature (+14% from
+       0 to 100 C); g 0.995 to 1.477 at the crossings.
+     - fails own rows at crossings
+     - Open: a bias line NT that copies the charging unit for the starved stages.
+     - not covered yet (the power and gate work that follows)
+   * - DR-20
+     - Power 94% static: the comparators drew 14.6 uW always on.
+     - thin margin on power; power_dc out of reach
+     - The comparator part: each comparator on only while CHG is high (EN = CHG), o1 held low
+       while off so that it starts in its resting state, outputs blanked until CHG's rise delayed
+       ~40 ns (the earliest crossing at ff comes 94 ns after CHG), tails and sinks on a bias line
+       of their own, NBC, which joins bias_settle (doc/notes/core-comp-sleep.md). Stage 2 stays
+       at 2 uA: the last Vernier decision at ss already comes close to the logic's budget (row
+       late_decision). The PC and NC legs, and the logic's share, are open.
+     - rows power (analog figure), bias_settle, late_decision; levels, offset, step, ripple,
+       the gate window and start-up with the sleeping comparators
+   * - DR-21
+     - The SNDR figure depends on the sine's start phase (32.30 to 36.32 dB).
+     - the sndr figures mislead
+     - Open: the minimum over start phases, the coherent 20.05 kHz figure beside it.
+     - not covered yet
+   * - DR-22
+     - logic_bench misses wrong step sizes; no row reads the rule check.
+     - a row that cannot fail
+     - Open: the step rule in logic_bench, own row logic_rules, a second logic fault.
+     - not covered yet
+   * - DR-23
+     - agreement cannot tell measured from ideal parameters; the model's g is scaled between two
+       benches' LSB_t.
+     - a row that cannot fail
+     - Open: g and the thresholds in the core's LSB_t, a piece that g decides, the ideal model's
+       figure beside agreement.
+     - not covered yet
+   * - DR-24
+     - The logic's 4.8 uW is a trial that nothing reproduces; total_uw is not printed.
+     - power row not measured
+     - Open: the logic's power measured in the power bench.
+     - not covered yet (signoff/pending: power)
+   * - DR-25
+     - The Vernier and gate rows are measured in their replica's LSB_t, 9-10% longer than the
+       core's; in the core's unit the worst threshold error is 1.12 LSB_t at ss.
+     - a row that cannot see its figure
+     - Open: measure in the core's LSB_t and size the cells to it.
+     - not covered yet

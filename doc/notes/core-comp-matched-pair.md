@@ -25,8 +25,11 @@ DTC comparator's o1, o2 and tail carried 3 to 7% more capacitance.
 
 **Skew row.** `benches/skew.sp` on the extracted core: each side's delay from its ramp's VREF
 crossing to its output, with VIN 1 LSB above and below the levels of codes 1, 32 and 62;
-comp_skew is the worst difference in LSB_t (limit 0.1). On the committed layout (`signoff sim
-signoff/atilev_core.toml skew`, tt / ss / ff): 0.042 / 0.094 / 0.053. The VTC side is the faster one
-in 16 of the 18 cases; the difference is larger when the VTC fires first, by 0.03 to 0.08 LSB_t.
-Before the two converters' total capacitances were evened (note "levels over the MIM corner"; DTC
-4% above the VTC) it was 0.107 / 0.174 / 0.166.
+comp_skew is the worst difference in LSB_t (limit 0.1). On the committed layout (`signoff sim`
+of the skew bench, tt / ss / ff): 0.042 / 0.094 / 0.053 with the common tolerance set
+(`klu chgtol=1e-15 trtol=1`), 0.034 / 0.055 / 0.039 with reltol = 1e-4 added. The two differ by
+0.04 LSB_t at ss, more than the row can spare, so signoff/atilev_core.toml integrates with
+reltol = 1e-4 (~175 s a skew run against ~65 s; the levels moved by under 0.002 LSB). The VTC side
+is the faster one in most cases, more so when it fires first. Before the two converters' total
+capacitances were evened (note "levels over the MIM corner"; DTC 4% above the VTC) the row read
+0.107 / 0.174 / 0.166 (common set).
