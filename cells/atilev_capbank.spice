@@ -1,7 +1,7 @@
 * atilev_capbank: MIM array of both converters; top plate first
 
 .subckt atilev_capbank TOP_V TOP_D BP_V BP_O BP_R BP5 BP4 BP3 BP2 BP1 BP0 VSS
-* ---- VTC: 117 units and a 0.31 Cu unit ----
+* ---- VTC: 117 units and a 0.33 Cu unit ----
 XV0 TOP_V BP_V sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XV1 TOP_V BP_V sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XV2 TOP_V BP_V sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -119,7 +119,7 @@ XV113 TOP_V BP_V sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XV114 TOP_V BP_V sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XV115 TOP_V BP_V sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XV116 TOP_V BP_V sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XVF TOP_V BP_V sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XVF TOP_V BP_V sky130_fd_pr__cap_mim_m3_1 w=1.07 l=1.07
 * ---- C_O: 32 units and a half unit ----
 XO0 TOP_D BP_O sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XO1 TOP_D BP_O sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -223,7 +223,7 @@ XB1_0 TOP_D BP1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XB1_1 TOP_D BP1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * ---- BIT 0: 1 ----
 XB0_0 TOP_D BP0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-* ---- C_R: 22 units and a 0.59 Cu unit ----
+* ---- C_R: 22 units and a 0.31 Cu unit ----
 XR0 TOP_D BP_R sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XR1 TOP_D BP_R sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XR2 TOP_D BP_R sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -246,5 +246,5 @@ XR18 TOP_D BP_R sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XR19 TOP_D BP_R sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XR20 TOP_D BP_R sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XR21 TOP_D BP_R sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XRF TOP_D BP_R sky130_fd_pr__cap_mim_m3_1 w=1.49 l=1.49
+XRF TOP_D BP_R sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 .ends atilev_capbank

@@ -141,7 +141,7 @@ NC, NR = 20, 12              # inner slots
 ROWS_V = {0, 3, 4, 7, 8, 11}  # ABBA by rows: VTC rows, the rest DTC
 # unit counts: VTC and C_r full units and the size of each one's fractional unit (um)
 NV, NRF = 117, 22
-FRAC = {"bp_v": 1.03, "bp_o": 1.37, "bp_r": 1.49}
+FRAC = {"bp_v": 1.07, "bp_o": 1.37, "bp_r": 1.04}
 XA = 0.0
 
 
@@ -225,7 +225,7 @@ def via3_array(cx, cy, s):
 # put on bp_o (always switched) where it would stay at VSS (doc/notes/core-levels-mim-corner.md)
 JFRAC = 0.8          # share of the joiner's shield on the bits
 JSM = 1.0            # the shield's margin beyond the joiner
-DH, DW, XDR = 35.0, 10.0, 88.5   # the ramp-node balance plate: height, width, left edge
+DH, DW, XDR = 32.0, 10.0, 88.5   # the ramp-node balance plate: height, width, left edge
 
 
 def ring_net(r, c):

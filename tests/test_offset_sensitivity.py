@@ -92,6 +92,18 @@ def test_dummies_drop_out_and_drivers_lump():
     assert len(bank) == 1 and len(bank[0]["members"]) == 4
 
 
+def test_blanking_stage_is_its_own_part_and_an_unknown_device_fails():
+    lines, _ = core()
+    lines = lines[:-1] + ["X90 yk CHG VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15",
+                          "X91 foo CHG VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15", lines[-1]]
+    devs = o.parse_core(lines)
+    with pytest.raises(o.SensError):
+        o.plan(devs)
+    devs = [d for d in devs if d["inst"] != "X91"]
+    runs = o.plan(devs)
+    assert [r["part"] for r in runs if any(d["inst"] == "X90" for d in r["members"])] == ["blanking"]
+
+
 def test_device_with_m_fails():
     lines, _ = core()
     lines = [ln + " m=2" if ln.startswith("X2 ") else ln for ln in lines]

@@ -240,6 +240,7 @@ PARTS = [
     ("DTC source", lambda n: bool({"sd", "pcg_d", "pcgx_d"} & set(n))),
     ("VTC switches", lambda n: bool({"top_v", "ramp_v"} & set(n))),
     ("DTC switches", lambda n: bool({"top_d", "ramp_d"} & set(n))),
+    ("blanking", lambda n: bool({"yk", "chgk"} & set(n))),
 ]
 LUMPS = [
     ("VTC plate drivers", lambda n: "bp_v" in n),

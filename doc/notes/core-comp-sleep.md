@@ -33,5 +33,12 @@ tail, M2, o1).
 - benches/levels.sp: blank_ns and cross_0v9_ns printed.
 
 **Left.** The kick still leaves NBC ~10..25 mV high during the ramps, so the comparator delay at
-~200 ns is 1.7..3.2 ns shorter than before and LSB_t 0.8..1.9% longer. The drawn core, the whole-ADC
-benches and the mismatch offset were not run with this change.
+~200 ns is 1.7..3.2 ns shorter than before and LSB_t 0.8..1.9% longer.
+
+**Drawn.** The comparators' new devices and the blanking stage are in the drawn core (the stage on
+the axis between the two comparators, so chgk reaches both output gates alike). On the extracted
+core (levels bench, reltol = 1e-4, tt / ss / ff): the blanking ends 38 / 48 / 37 ns after CHG, the
+ramp at 0.9 V crosses VREF 120 / 132 / 108 ns after it; the core draws 7.6 / 7.4 / 8.0 uA between
+ramps (15.8 / 15.8 / 16.3 before). The whole-ADC step runs at three corners (step_idle 0, the step
+rows 6 clocks, start-up 10 clocks), the mismatch offset (30 samples) and the gate window at ss and
+ff were run with it; see the README's results for the runs.
