@@ -12,7 +12,8 @@ the sign-off configuration, so every own row of a bench is judged there too; ``m
 
 The bias, phase, gate and Vernier figures are from the schematic (hand-written netlists with
 estimated wire loads), the levels from the drawn core's extraction; one ngspice thread a run, in a
-clean worktree of the commit named with each table (the levels: the working tree at ffd7a29).
+clean worktree of the commit named with each table (bias and levels: the working tree at that
+commit, from ``crossings/run.sh``).
 
 ======================== ======= ======= ====== ================ ================================
 corner                   process VDD     temp   MIM, resistors   case
@@ -28,26 +29,28 @@ x_ss_1v71_0C_rclow       ss      1.71 V  0 C    low              passives agains
 The bias and phase cells hold no MIM capacitor or resistor, so their figures at the two passive
 crossings equal those at ss_1v71_0C and ff_1v89_100C.
 
-bias (benches/bias.sp), commit 0f2d09f
+bias (benches/bias.sp), commit 3247df1
 --------------------------------------
 
 Rows: bias_compliance >= 1.12 V, bias_source_current 2.85 to 3.6 uA, bias_np_ratio 0.97 to 1.03,
-bias_settle (the later of the two settling times) <= 7 us.
-Settling is the time from EN's rise until the charging copy's current (PB) and an NMOS unit's
-(NB) stay within 1% of their final values, with the lines loaded by the other blocks' gates.
+bias_settle (the latest of the settling times) <= 7 us.
+Settling is the time from EN's rise until the charging copy's current (PB), an NMOS unit's (NB)
+and a comparator unit's (NBC, the comparators' own line) stay within 1% of their final values,
+with the lines loaded by the other blocks' gates.
 
-======================== ============ ============ ========== =========== ===========
-corner                   compliance   copy at VREF N/P ratio  PB settles  NB settles
-======================== ============ ============ ========== =========== ===========
-ss_1v71_0C               1.375 V      3.012 uA     1.0019     4.22 us     5.03 us
-x_ss_1v71_100C           1.344 V      3.035 uA     1.0016     4.24 us     5.18 us
-x_ff_1v71_100C           1.336 V      3.031 uA     1.0021     4.18 us     5.06 us
-x_ff_1v89_0C             1.526 V      3.051 uA     1.0021     4.10 us     4.88 us
-x_ff_1v89_100C_rchigh    1.511 V      3.058 uA     1.0016     4.30 us     5.03 us
-x_ss_1v71_0C_rclow       1.375 V      3.012 uA     1.0019     4.22 us     5.03 us
-======================== ============ ============ ========== =========== ===========
+======================== ============ ============ ========== =========== =========== ===========
+corner                   compliance   copy at VREF N/P ratio  PB settles  NB settles  NBC settles
+======================== ============ ============ ========== =========== =========== ===========
+ss_1v71_0C               1.375 V      3.012 uA     1.0019     4.65 us     5.01 us     5.19 us
+x_ss_1v71_100C           1.344 V      3.035 uA     1.0016     4.76 us     5.12 us     5.32 us
+x_ff_1v71_100C           1.336 V      3.031 uA     1.0021     4.71 us     5.02 us     5.21 us
+x_ff_1v89_0C             1.526 V      3.051 uA     1.0021     4.56 us     4.87 us     5.04 us
+x_ff_1v89_100C_rchigh    1.511 V      3.058 uA     1.0016     4.60 us     5.00 us     5.18 us
+x_ss_1v71_0C_rclow       1.375 V      3.012 uA     1.0019     4.65 us     5.01 us     5.19 us
+======================== ============ ============ ========== =========== =========== ===========
 
-Every row met at every crossing.
+Every row met at every crossing. The settling times are later than commit 0f2d09f's (PB 4.1 to
+4.3 us, NB 4.9 to 5.2) because the bias bench now loads each line with every unit it drives.
 
 phase (benches/phase.sp), commit 0f2d09f
 ----------------------------------------
@@ -70,32 +73,33 @@ Every row met at every crossing. The gap's spread over the crossings (2.25 to 4.
 than over sign-off's corners (2.57 to 4.31 ns): fast and cold at 1.89 V leaves 0.25 ns above the
 2 ns floor, slow and hot 0.32 ns below the 5 ns ceiling.
 
-levels (benches/levels.sp), commit ffd7a29
+levels (benches/levels.sp), commit 0cf5919
 ------------------------------------------
 
 The core's balance levels against their bin centres, on the drawn core's extraction (Magic, "c");
-the bias and phases from their netlists. Run with ``-j 6`` instead of the script's 2 (same runs,
-one ngspice thread each). The rows levels_c0, levels_c32 and levels_c63 (\|e\| <= 0.15 LSB) live
-in signoff/atilev_core.toml; here they are printed against the same bound.
+the bias and phases from their netlists; the configuration's tolerance set, without the drawn
+core's reltol = 1e-4 (which moved these levels by under 0.002 LSB at sign-off's corners). The rows
+levels_c0, levels_c32 and levels_c63 (\|e\| <= 0.15 LSB) live in signoff/atilev_core.toml; here
+they are printed against the same bound.
 
 ===================== ============ ============= ============= ========= ===============
 corner                e, code 0    e, code 32    e, code 63    LSB_t     comparator delay
 ===================== ============ ============= ============= ========= ===============
-ss_1v71_0C            -0.049 LSB   +0.005 LSB    **+0.339**    3.644 ns  29.0 ns
-x_ss_1v71_100C        -0.022       +0.035        **+0.362**    3.615 ns  33.7 ns
-x_ff_1v71_100C        **+0.519**   +0.021        -0.100        2.430 ns  28.8 ns
-x_ff_1v89_0C          **+0.274**   **-0.218**    **-0.576**    2.436 ns  30.9 ns
-x_ff_1v89_100C_rchigh +0.009       +0.073        **+0.400**    3.552 ns  38.8 ns
-x_ss_1v71_0C_rclow    **+0.206**   **-0.161**    **-0.315**    2.504 ns  27.5 ns
+ss_1v71_0C            -0.006 LSB   +0.020 LSB    +0.018 LSB    3.869 ns  27.8 ns
+x_ss_1v71_100C        -0.126       -0.108        -0.147        3.815 ns  32.7 ns
+x_ff_1v71_100C        +0.030       +0.061        +0.008        2.565 ns  31.4 ns
+x_ff_1v89_0C          +0.040       +0.095        +0.059        2.586 ns  33.7 ns
+x_ff_1v89_100C_rchigh **-0.153**   -0.130        **-0.164**    3.754 ns  38.8 ns
+x_ss_1v71_0C_rclow    **+0.283**   **+0.307**    **+0.286**    2.644 ns  25.9 ns
 ===================== ============ ============= ============= ========= ===============
 
-The core works at every crossing (every edge found). The levels follow the MIM corner, not the
-transistors': with the MIM high (ss and the ff crossing with passives high) code 63 sits 0.34 to
-0.40 LSB high and code 0 on target; with the MIM low (the ff crossings and ss with passives low)
-the line tilts the other way, code 0 up by 0.21 to 0.52 and code 63 down by 0.10 to 0.58. That is
-the top plates' wiring that does not follow the MIM (doc/notes/layout-top-plate-parasitic.md);
-fast transistors add to the tilt (ff at 1.89 V and 0 C against ss with passives low). The earlier
-run of this bench (commit e70e873, the core's schematic without its wire loads) is replaced.
+The levels no longer tilt across the codes (within 0.06 LSB at every crossing): the bits carry the
+VTC's fixed capacitance per Cu (doc/notes/core-levels-mim-corner.md). What is left is an offset
+with two parts that the sign-off corners pair against each other: the MIM corner (low MIM raises
+the levels: +0.29 from ss with passives high to ss with passives low) and the transistors and
+temperature (ss and cold up, ff and hot down). At sign-off's ss (MIM high) and ff (MIM low) they
+cancel to within 0.04 LSB; the two crossings that pair them the other way miss by 0.01 and 0.16.
+The earlier run (commit ffd7a29, with the trim) read up to +0.52 / -0.58.
 
 gate (benches/gate.sp), commit e70e873
 --------------------------------------

@@ -40,8 +40,9 @@ verdicts. `make crossings` runs each block's shortest bench at the crossings out
 ## Block diagram
 
 ```
- VIN --10k--> atilev_core (VTC: sampling gate, ~112 Cu of MIM, mirrored charging source, comparator;
- VREF ------>  DTC: the same structure, C_o + binary bank 32..1 Cu + C_r set by the code) [drawn]
+ VIN --10k--> atilev_core (VTC: sampling gate, ~117 Cu of MIM, mirrored charging source, comparator;
+ VREF ------>  DTC: the same structure, C_o + binary bank 32..1 Cu + C_r set by the code;
+               comparators on only while CHG, outputs blanked for their start-up) [drawn]
                  | CMP_V, CMP_D
                  v
               atilev_tsub (arbiter -> SIGN_A; OR/NAND steering; 1.25 LSB_t gate -> GATE; TPV, TNV)
