@@ -25,8 +25,9 @@ Block diagram
 
 ::
 
-    VIN --10k--> atilev_core: VTC (sampling gate, 112 Cu MIM, charging source, comparator)
+    VIN --10k--> atilev_core: VTC (sampling gate, 117 Cu MIM, charging source, comparator)
     VREF ------>             DTC (C_o + binary bank 32..1 Cu + C_r, set by the code)   [drawn]
+                             comparators on only while CHG, outputs blanked at start-up
                     | CMP_V, CMP_D
                     v
                  atilev_tsub: arbiter -> SIGN_A; steering; 1.25 LSB_t gate -> GATE
@@ -35,7 +36,7 @@ Block diagram
                     |
     CLK,RST,EN -> logic (rtl/atilev_logic.sv): enable wait, decoder, accumulator
                     | CODE[5:0], SIGN, STROBE; DB[5:0] back to the DTC
-    atilev_phase: sample, reset, charge phases from CLK      atilev_bias: lines from IS
+    atilev_phase: sample, reset, charge phases from CLK      atilev_bias: lines from IS (NBC: comparators)
 
 Pins
 ----
@@ -68,27 +69,36 @@ Results
 
 The runs:
 
-- (H) the local ``.ci/run`` of commit eda9f1b (clean clone, empty HOME, the lock beside it),
-  2026-12-21, 80.7 minutes on 8 cores, both configurations SIGNOFF OPEN (doc/run_times.rst).
-- SNDR and every other figure below come from run H.
+- (I) the local ``.ci/run`` of commit 5c4bfeb (clean clone, empty HOME, the lock beside it),
+  2026-12-21, 69.6 minutes on 8 cores; the drawn core's configuration SIGNOFF PASS, the whole
+  ADC's SIGNOFF OPEN with the power row open (doc/run_times.rst).
+- SNDR and every other figure below come from run I.
 
 ================================ ============== =============================== ==========================
 figure                           limit          min / typ (tt) / max over corners view, run
 ================================ ============== =============================== ==========================
-ramp error once tracked           <= 1 LSB       tt 1                            extracted, H
-missing codes on the ramp         0              tt 0                            extracted, H
-step 0.4 -> 0.8 V settling        <= 8 clocks    6 / 6 / 7                       extracted, H
-step 0.8 -> 0.4 V settling        <= 8 clocks    6 / 6 / 7                       extracted, H
-strobes while idle (step)         0              0 / 0 / 1 (ff)                  extracted, H; unmet at ff
-ripple error, 30 mVpp 100 kHz     <= 1 LSB       1 / 1 / 1                       extracted, H
-start-up, EN to within 1 LSB      <= 18 clocks   10 / 10 / 11                    extracted, H
-offset, mean -/+ 3 sigma          +-2 LSB        -1.86 / +1.44                   extracted, H (30 samples)
-DNL, 20 samples ss and ff         <= 0.5 LSB     0.06 .. 0.22                    extracted, H
-analog power, 20 kHz -1 dBFS      (50 uW total)  tt 42.3 uW                      extracted, H
-SNDR, 20 kHz -1 dBFS              >= 32 dB       33.7 (ff) / 34.1 / 35.4 (ss)    model, H
-model against transistors, ramp   <= 0.5 LSB     tt 0.058                        model and extracted, H
-logic routed, setup / hold slack  >= 0 ns        21.8 ns / 0.26 ns               routed, H
+ramp error once tracked           <= 1 LSB       tt 1                            extracted, I
+missing codes on the ramp         0              tt 0                            extracted, I
+step 0.4 -> 0.8 V settling        <= 8 clocks    6 / 6 / 6                       extracted, I
+step 0.8 -> 0.4 V settling        <= 8 clocks    6 / 6 / 6                       extracted, I
+strobes while idle (step)         0              0 / 0 / 0                       extracted, I
+ripple error, 30 mVpp 100 kHz     <= 1 LSB       1 / 1 / 1                       extracted, I
+start-up, EN to within 1 LSB      <= 18 clocks   10 / 10 / 10                    extracted, I
+offset, mean -/+ 3 sigma          +-2 LSB        -1.41 / +1.47                   extracted, I (30 samples)
+DNL, 20 samples ss and ff         <= 0.5 LSB     0.08 .. 0.13                    extracted, I
+levels at codes 0 / 32 / 63       +-0.15 LSB     -0.02 .. +0.04 over the corners extracted, I
+comparators' delay skew           <= 0.1 LSB_t   0.034 / 0.034 / 0.052           extracted, I
+gate window (GATE opens)          1.0 to 1.5 LSB 1.15 .. 1.45                    extracted, I
+last Vernier decision (ss)        <= 470 ns      466.9 ns                        extracted, I
+analog power, 20 kHz -1 dBFS      (50 uW total)  tt 39.3 uW                      extracted, I
+SNDR, 20 kHz -1 dBFS              >= 32 dB       33.1 (ff) / 34.3 / 34.6 (ss)    model, I
+model against transistors, ramp   <= 0.5 LSB     tt 0.000                        model and extracted, I
+logic routed, setup / hold slack  >= 0 ns        21.8 ns / 0.26 ns               routed, I
 ================================ ============== =============================== ==========================
+
+The integral error of the 64 levels at the extracted core's corners is the levels row's: within
+0.04 LSB at codes 0, 32 and 63; at the crossings (doc/crossings.rst) within 0.15 LSB at four of
+six, +0.31 LSB at ss with the MIM low.
 
 Every row of the specification, with its status and each corner's figure, is in the README's
 results table; what is unmet is in ``signoff/pending``.
@@ -122,5 +132,6 @@ logic's share is not measured yet (signoff/pending).
 
 .. image:: core_layout.png
 
-The drawn core: both MIM arrays in one common-centroid array with a dummy ring, the sources and
-comparators beside it.
+The drawn core (run I's layout): both MIM arrays in one common-centroid array with a dummy ring,
+the DTC's joiner shield left of it and the ramp-node balance plate right of it; the switch and
+comparator rows below, each half the other's mirror image.

@@ -94,8 +94,9 @@ is the drawn core's netlist with its capacitances, simulated with the rest as sc
      - own rows gate_window_lo (>= 1.0 LSB), gate_window_hi (<= 1.5 LSB) and
        gate_window_monotonic (0 sweeps) on benches/gatewin.sp: the core and the time subtractor
        at codes 1, 32 and 62, both signs, offsets 0.9 to 1.6 LSB by 0.1, three corners. The case
-       held: at ss the gate opens below 0.9 LSB with the DTC first (gate_window_lo pending,
-       doc/notes/adc-gate-window-ss.md), while step_idle is still 0 there
+       held: at ss the gate opens below 0.9 LSB with the DTC first (doc/notes/adc-gate-window-ss.md),
+       while step_idle is still 0 there; the deck now integrates with reltol = 1e-4, which brackets
+       tt too (doc/notes/adc-gate-window-tt.md)
    * - DR-10
      - A C_s of 1% of C_T, allowed by the plan, does not follow the MIM corner: at cap low the
        code-63 level moves 0.22 LSB, at cap high 0.17 LSB, past the 0.15 LSB level budget.
@@ -105,11 +106,11 @@ is the drawn core's netlist with its capacitances, simulated with the rest as sc
        and the switch junctions) and sizes C_o and C_r with it; own bench ``levels`` at ss and ff.
        The drawn core (layout/atilev_core.py) extracts ~47 fF (VTC) and ~42 fF (DTC) of top-plate
        wiring that does not follow the MIM corner, 4% of C_T, and no route of the top plate came
-       smaller (doc/notes/layout-top-plate-parasitic.md): the case holds. A fixed charge on the
-       VTC's ramp node (an nfet's gate) balances the DTC's share, so the tilt centres on mid-range;
-       with the counts fitted at tt the levels of the extracted core are within 0.06 LSB at tt, up
-       to +0.35 at ss and +0.48 at ff (own rows levels_c0, levels_c32, levels_c63 in
-       signoff/atilev_core.toml; levels_c0 and levels_c63 pending at ss and ff)
+       smaller (doc/notes/layout-top-plate-parasitic.md): the case holds. Since the redraw of
+       DR-17 the bits carry the VTC's fixed capacitance per Cu, and what stays fixed on the DTC's
+       top plate is balanced by a metal plate on ramp_v; the levels of the extracted core are
+       within 0.04 LSB at three corners (own rows levels_c0, levels_c32, levels_c63 in
+       signoff/atilev_core.toml; doc/notes/core-levels-mim-corner.md)
    * - DR-11
      - Enable start-up: PB carries ~5 pF of source gates slewed by 1 uA, so after EN the bias lines
        settle in ~4-5 us at ss, while the logic ran its first conversion 1.5-2.5 us after EN; no

@@ -8,7 +8,8 @@ time``), summed over the bench's simulations. It is the elapsed time of each ana
 time: a deck run here on a core shared with a busy loop printed 55.8 s as its analysis time and
 55.8 s as ``Total elapsed time``. So on a machine with more simulations than cores a bench's run
 time exceeds its CPU time, and the summed run time of a whole sign-off run exceeds its cores times
-its wall time. No figure here is a CPU time: ngspice prints none, and signoff keeps none.
+its wall time. No bench figure here is a CPU time: ngspice prints none, and signoff keeps none; a
+run's user CPU comes from ``time`` around ``.ci/run``.
 
 Every transient integrates with ``klu chgtol=1e-15 trtol=1`` (doc/notes/adc-sim-tolerance.md), and
 every bench that holds the core simulates its extraction.
@@ -34,44 +35,67 @@ How the long benches run
 The last CI run
 ---------------
 
-Run H: the local ``.ci/run`` of commit eda9f1b (clean clone, empty HOME, the lock beside it),
-2026-12-21, on this 8-core machine: **4843 s (80.7 minutes)**, both configurations SIGNOFF OPEN.
-For its last ~20 minutes, and for its first minute, a power-bench trial outside CI held three more
-ngspice runs on the same machine. Its log's run-time lines:
+Run I: the local ``.ci/run`` of commit 5c4bfeb (clean clone, empty HOME, the lock beside it),
+2026-12-21, on this 8-core machine with nothing else running: **4176 s (69.6 minutes)**; ``time``
+gave real 69m36s, **user 459.6 minutes**, sys 2.1 minutes. The drawn core's configuration ended
+SIGNOFF PASS, the whole ADC's SIGNOFF OPEN (the power row). Its log's run-time lines, with each
+bench's start and end in minutes from the start of CI (from its run folders' file times):
 
-============================== ====== ========== ==================
-bench                          runs   wall       summed run time
-============================== ====== ========== ==================
-atilev_core.toml: levels       3      8.5 min    12.6 min
-ramp (five pieces, and the     1      57.6 min   303.0 min
+============================== ====== ========== ================== ==============
+bench                          runs   wall       summed run time    from, to
+============================== ====== ========== ================== ==============
+atilev_core.toml: levels       3      11.7 min   17.8 min           (reltol 1e-4)
+atilev_core.toml: skew         3      15.2 min   22.7 min           (reltol 1e-4)
+ramp (five pieces, and the     1      44.1 min   235.1 min          0.6 to 44.7
 model's blocks at tt)
-step (with the start-up rows)  3      55.5 min   155.5 min
-ripple                         3      28.8 min   84.3 min
-power (three pieces)           1      39.1 min   91.7 min
-offset                         30     10.8 min   48.9 min
-dnl                            41     42.0 min   113.3 min
-dnl_sweep                      1      14.5 min   14.4 min
-model (three corners)          3      15.1 min   104.9 min
-flow                           1      13.9 min   not printed
-gatewin                        3      27.6 min   78.8 min
-gate                           3      9.5 min    20.3 min
-vernier                        3      11.7 min   28.6 min
-bias                           3      0.7 min    0.7 min
-phase                          3      2.9 min    2.8 min
-logic (Icarus)                 1      0.0 min    not printed
-============================== ====== ========== ==================
+step (with the start-up rows)  3      41.7 min   120.6 min          0.6 to 42.3
+ripple                         3      25.2 min   73.6 min           0.6 to 25.9
+power (three pieces)           1      26.4 min   61.1 min           26.1 to 52.6
+offset                         30     8.1 min    36.3 min           0.6 to 8.8
+dnl                            41     34.0 min   101.0 min          8.1 to 42.1
+dnl_sweep                      1      9.6 min    9.5 min            40.3 to 49.9
+model (three corners)          3      9.4 min    64.6 min           26.2 to 35.6
+late (ss)                      1      11.4 min   11.3 min           28.5 to 39.9
+flow                           1      9.3 min    not printed        28.1 to 37.5
+gatewin (reltol 1e-4)          3      30.4 min   87.1 min           35.6 to 66.0
+gate                           3      8.4 min    11.3 min           28.7 to 37.0
+vernier                        3      7.5 min    16.7 min           34.2 to 41.6
+bias                           3      0.8 min    0.8 min            28.2 to 29.0
+phase                          3      1.3 min    1.6 min            39.1 to 40.4
+logic (Icarus)                 1      0.0 min    not printed        28.1
+============================== ====== ========== ================== ==============
 
-The faults check took 489 s after the benches: the gate fault reruns the model bench at three
-corners. The flow and the logic bench print no analysis time (OpenROAD and Icarus).
+The faults check took 210 s after the benches (the whole ADC's three) and 11 s (the drawn core's
+layout fault). The flow and the logic bench print no analysis time (OpenROAD and Icarus).
 
-Run G, the local ``.ci/run`` of f769340 (before the model, the flow and the logic bench), took
-3664 s (61.1 minutes) with the machine to itself; run F, of 80297c8, 3891 s (64.9 minutes).
+What this run added to the previous landing's work: the drawn core's configuration integrates
+with reltol = 1e-4 and holds the skew bench (levels 17.8 and skew 22.7 minutes of summed run time
+against 12.6 for levels in run H); the late bench at ss (11.3); the gate-window deck at reltol =
+1e-4 (87.1 against 78.8 in run H, which shared its machine; 1583 s against 1085 s for the tt deck
+alone under a like load, doc/notes/adc-gate-window-tt.md). The other benches' summed run times
+are all below run H's.
+
+The gate window starts last: signoff fills its slots in the order of the rows (the locked rows
+first, whose offset and dnl samples hold many slots early), so the three gate-window runs, own
+rows, start at 35.6 minutes and end the run at 66.0; the other benches are done by 52.6. Run as
+pieces, as the ramp is, the gate window would end with them.
+
+A machine with 2 cores: the clean clone of f45f6d1 pinned to two cores took 70 minutes with 136
+minutes of user CPU (as measured before this work). This work adds, at one core's speed alone,
+about 6 minutes for the skew runs, 5 for levels at reltol = 1e-4, 4 for the late run and 16 for
+the gate window's reltol (its 46% on ~12 minutes a corner): ~31 minutes of CPU, ~16 minutes of
+wall on two cores, so **~86 minutes** estimated, under the ~100 that the review allowed. That
+estimate holds the whole-ADC conversion's cost as it was: the step deck at tt took 3% longer on
+the redrawn core than on f45f6d1's, side by side (doc/notes/adc-sim-cost.md), which adds ~4
+minutes more on two cores.
 
 Against the goal of 45 minutes
 ------------------------------
 
-Not met: CI took 61 minutes on 8 cores before the model, the flow and the logic bench (run G),
-and 81 with them (run H, partly shared), inside CI's 120.
+Not met on this machine: run I took 69.6 minutes on 8 cores, inside CI's 120; the previous
+landing's runs here took 61 (run G, before the model, the flow and the logic bench) and 81
+(run H, partly shared). A clean clone of f45f6d1 has run in 41.5 minutes on 8 cores (282 minutes
+of user CPU), a run not repeated on this machine.
 
 What was cut between runs F and G (commit f769340, doc/notes/core-bench-max-step.md):
 
@@ -112,8 +136,8 @@ Why it stays near an hour, from measurements on this machine:
 
 So 45 minutes on 8 cores would need ~25% less simulation than the rows themselves ask for on this
 circuit, or a circuit cheaper to simulate. Not tried: a drawn core with fewer, wider fingers (the
-bank drivers' 13 fingers, the sources' dummies); a gate-window sweep with fewer offsets. On a
-machine with 2 cores the same work would take ~4 hours, past CI's limit.
+bank drivers' 13 fingers, the sources' dummies); a gate-window sweep with fewer offsets, or run as
+pieces.
 
 Earlier figures
 ---------------

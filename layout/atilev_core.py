@@ -410,7 +410,7 @@ def twin_v(n):
 row0_v = to_v(row0_d, {"SDN": "VIN", "SDP": "VIN"})
 row1_d = comp("xcmd_", "ramp_d", "cd") + and2("xad_", "cd", "chgk", "CMP_D")
 row1_v = to_v(row1_d)
-# blanking, between the halves: CHG's rise delayed into chgk, the inverter's output on the axis
+# blanking, on the axis between the halves: CHG's rise delayed into chgk
 row1_k = [
     ("BKC", N, ("VSS", "yk", "VSS", "VSS"), 4, 4, 1),
     ("BKN", N, ("VSS", "CHG", "yk", "VSS"), 0.42, 12, 1),

@@ -65,9 +65,11 @@ extraction.
 ## How the long benches run
 
 The whole ADC at transistor level costs ~25 s of one core a conversion at tt with the common tolerance
-set (`klu chgtol=1e-15 trtol=1`, every configuration's [spice] options); reltol = 1e-4, which
-also brackets the gate window at tt, doubles that and would take CI past its 120 minutes
-(doc/notes/adc-sim-tolerance.md). So:
+set (`klu chgtol=1e-15 trtol=1`, every configuration's [spice] options); reltol = 1e-4 doubles
+that and would take CI past its 120 minutes (doc/notes/adc-sim-tolerance.md). Two short places
+take it all the same: the gate-window deck, whose gate races in a few hundred ps
+(doc/notes/adc-gate-window-tt.md), and the drawn core's own configuration, whose skew row
+resolves ~0.2 ns (doc/notes/core-comp-matched-pair.md). So:
 
 - ramp (ramp_error, ramp_missing): the 128 us ramp runs as five overlapping pieces in parallel
   (`tools/atilev_pieces.py ramp`, one ngspice thread each). Each piece enters from reset and holds
@@ -85,7 +87,10 @@ also brackets the gate window at tt, doubles that and would take CI past its 120
   and builds the 64 levels from the bit weights; the nominal sweep of all 64 codes
   (`benches/dnl_sweep.sp`) checks that DNL against the measured one (own row dnl_superposition).
 - offset and levels (the core with its phases and bias) take the whole-ADC decks' 10 ns maximum
-  step (doc/notes/core-bench-max-step.md).
+  step (doc/notes/core-bench-max-step.md); skew (the two comparators' delays from their ramps'
+  crossings, six conversions) and levels run in the drawn core's configuration.
+- late (late_decision): the whole ADC at ss with VIN at 0.3 V and the code coming down from
+  reset, five conversions; the Vernier's last time comparator must decide by 470 ns after CLK rise.
 - model (sndr, sndr_stretch): `model/run_model.sh` simulates the blocks at the corner
   (`tools/atilev_model_params.py`: the core's slopes, comparator delays, balance levels at codes
   0, 32 and 63, bit weights and supply sensitivity, nominal and one mismatch sample drawn with the
@@ -107,8 +112,9 @@ also brackets the gate window at tt, doubles that and would take CI past its 120
 - the two sign-off runs share the cores: the drawn core's configuration a quarter, the whole
   ADC's one and a half slots a core (`tools/signoff_all.sh`).
 
-doc/run_times.rst gives the benches' wall and summed run times of the last local CI run (about an
-hour on 8 cores, not the 45 minutes that the review set, and why); every CI log ends with its own.
+doc/run_times.rst gives the benches' wall and summed run times of the last local CI run (70 minutes
+on 8 cores in run I, not the 45 minutes that the review set, and why, with an estimate for 2
+cores); every CI log ends with its own.
 
 ## Results
 
@@ -118,76 +124,75 @@ holds the core uses it. "schematic" is the hand-written netlists alone. "model" 
 model on block parameters simulated at the same corner; "routed" is the logic after the flow.
 
 Runs, all with one ngspice thread a run and the configurations' tolerance set
-`klu chgtol=1e-15 trtol=1`:
-- (E) the local `.ci/run` of commit 7012eed (clean clone, empty HOME, the lock beside it;
-  2026-12-21, 62.5 minutes on 8 cores). `signoff run signoff/atilev_core.toml` ended SIGNOFF OPEN
-  (the levels rows below); `signoff run signoff/atilev.toml` ended SIGNOFF FAIL on step_idle at ff,
-  which the next commit lists in signoff/pending.
-- (F) the local `.ci/run` of commit 80297c8 (the same circuits, benches and tolerances; step_idle
-  at ff listed pending; 64.9 minutes on 8 cores): both configurations SIGNOFF OPEN, every figure
-  equal to run E's. Its log ends with:
+`klu chgtol=1e-15 trtol=1` (with reltol = 1e-4 added in the gate-window deck and in the drawn
+core's configuration):
+- (I) the local `.ci/run` of commit 5c4bfeb (clean clone, empty HOME, the lock beside it;
+  2026-12-21, 69.6 minutes on 8 cores, 459.6 minutes of user CPU). Its log ends with:
 
-      signoff run signoff/atilev_core.toml: SIGNOFF OPEN atilev_core (not signed off): 5 passed; open: spec; not applicable: lef, rebuilt, goals
+      signoff run signoff/atilev_core.toml: SIGNOFF PASS atilev_core: 6 passed; not applicable: lef, rebuilt, goals
       signoff run signoff/atilev.toml: SIGNOFF OPEN atilev (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
-- (H) the local `.ci/run` of commit eda9f1b (clean clone, empty HOME, the lock beside it;
-  2026-12-21): the model, the flow, the logic bench and the agreement measured for the first
-  time; the offset and levels decks step their input after the decisions
-  (doc/notes/core-bench-vin-step.md). Its verdict lines are in doc/run_times.rst.
+- (J) `signoff sim` runs while designing, on the extracted core of commits 3247df1 and 0cf5919:
+  the crossings (doc/crossings.rst), the offset's variance device by device
+  (doc/notes/core-comp-offset-sensitivity.md).
 - (B) the local `.ci/run` of commit b2a8ae1 with `reltol=1e-4` added, stopped after 46 minutes, and
   (C) `signoff sim` runs while designing, both on the core's schematic, for figures quoted as
   references (doc/notes/adc-sim-tolerance.md).
 
 | row | figure | limit | result | view, run | status |
 | --- | --- | --- | --- | --- | --- |
-| ramp_error | worst \|code - ideal\| once tracked, 0.3 to 0.9 V over 128 us (four pieces) | <= 1 LSB | tt: 1 (127 of 141 judged conversions one code below ideal, 14 on it) | extracted, E and F | met |
-| ramp_missing | codes never seen on the ramp's conversions | 0 | tt: 0 | extracted, E and F | met |
-| step_up | clocks to settle within 1 LSB, 0.4 to 0.8 V | <= 8 | tt 6, ss 7, ff 6 | extracted, E and F | met |
-| step_down | the same, 0.8 to 0.4 V | <= 8 | tt 6, ss 7, ff 6 | extracted, E and F | met |
-| step_idle | strobes while the input is within 1 LSB of the code | 0 | tt 0, ss 0, ff 1; 0 at every corner on the schematic (B) | extracted, E and F | pending at ff: the extracted levels' tilt and the comparators' skew at ff |
-| ripple | worst \|code - ideal\|, mid-scale reached by tracking, 30 mVpp at 100 kHz on VDD | <= 1 LSB | tt 1, ss 1, ff 1 | extracted, E and F | met |
-| ripple_strobes (own) | strobes over the same two ripple periods | 0 | tt 0, ss 0, ff 0 | extracted, E and F | met |
-| offset | VTC against DTC at mid-scale, 30 mismatch samples, untrimmed | mean +- 3 sigma within +-2 LSB | tt: -3 sigma -1.86, +3 sigma +1.44 about the mean (sigma 0.55), input stepped after the decisions | extracted, H | met |
-| dnl | worst \|DNL\| of the 64 DTC start levels (from the bit weights), 20 samples a corner | <= 0.5 LSB | ss 0.058 to 0.132, ff 0.158 to 0.224 | extracted, E and F | met |
-| dnl_nominal (own) | the same from the bit weights, no mismatch; the bank fault's target | <= 0.5 LSB | tt 0.125 (the sweep of all 64 codes: 0.156) | extracted, G and H | met |
-| dnl_superposition (own) | DNL from the bit weights against the DNL measured, no mismatch | <= 0.05 LSB | tt 0.031 | extracted, E and F | met |
-| power | VDD + VREF + IS power, 20 kHz sine at -1 dBFS, with the logic | <= 50 uW | tt: 42.3 uW without the logic | extracted, E and F | pending: the logic's share is not measured |
-| power_dc (stretch) | DC-input power over the sine's | <= 0.5 | tt: 0.94 without the logic | extracted, E and F | printed only; not measured with the logic |
-| startup_clocks (own) | clocks from EN (bias off before) until within 1 LSB, input 0.4 V, in the step bench's run | <= 18 | tt 10, ss 11, ff 10 | extracted, H | met |
-| startup_wrong_moves (own) | conversions moving away from the input from EN to the step | 0 | tt 0, ss 0, ff 0 | extracted, H | met |
-| gate_window_lo (own) | lowest input offset from V(code) where GATE opens | >= 1.0 LSB | tt not bracketed (open at 0.6 below code 1), ss 1.15, ff 0.75; on the schematic with reltol=1e-4: tt 1.25, ss 1.15, ff 1.15 (C, abd71e7) | extracted, E and F | pending at tt and ff |
-| gate_window_hi (own) | highest such offset | <= 1.5 LSB | tt not bracketed, ss 1.55, ff 1.75; schematic, reltol=1e-4: 1.35, 1.35, 1.25 | extracted, E and F | pending |
-| gate_window_monotonic (own) | sweeps where GATE closes again | 0 | ss 0, ff 0, tt not measured | extracted, E and F | pending at tt |
-| gate_g_lo, gate_g_hi (own) | the time subtractor's gate g, both signs | 1.05 to 1.45 LSB_t | tt 1.267 / 1.290, ss 1.302 / 1.335, ff 1.200 / 1.227 | schematic (time blocks), E and F | met |
-| vernier_threshold_error (own) | worst \|threshold k - k\| of the Vernier | <= 0.5 LSB_t | tt 0.089, ss 0.368, ff 0.255 | schematic, E and F | met |
-| bias_compliance, bias_source_current, bias_np_ratio, bias_settle (own) | the bias lines, loaded with every block's gates | >= 1.12 V; 2.85 to 3.6 uA; 0.97 to 1.03; <= 7 us | tt 1.445 V, 3.038 uA, 1.0019, 4.99 us; ss 1.375, 3.012, 1.0020, 5.03; ff 1.511, 3.058, 1.0016, 5.03 | schematic, E and F | met |
-| phase_t_no_rise, phase_t_no_fall, phase_chg_hold, phase_ens_low (own) | the phases' non-overlap, CHG after CLK, ENS low | 2 to 5 ns; 2 to 5 ns; >= 5 ns; held | tt 3.22, 3.08, 11.0 ns; ss 4.30, 4.11, 14.2; ff 2.78, 2.63, 9.6; held at each | schematic, E and F | met |
-| logic_reset | logic outputs unknown after reset (Icarus) | 0 | 0 | RTL, E and F | met |
-| levels_c0, levels_c32, levels_c63 (drawn core, own) | balance levels against their bin centres | within +-0.15 LSB | tt +0.08 / -0.03 / -0.01, ss -0.03 / +0.02 / +0.31, ff +0.51 / +0.01 / -0.38 | extracted, H | levels_c32 met; levels_c0 pending at ff, levels_c63 at ss and ff: ~47 fF of top-plate wiring that does not follow the MIM corner |
-| drc, lvs, pex (drawn core) | both decks, netgen, Magic "c" | clean, match | clean, matched | extracted, E and F | met |
-| sndr | model SNDR, 20 kHz at -1 dBFS, the corner's block parameters (one mismatch sample of the core) | >= 32 dB | tt 34.10, ss 35.40, ff 33.66 | model, H | met |
-| sndr_stretch (stretch) | the same | >= 34 dB | ff 33.66 | model, H | printed only; misses at ff |
-| sndr split (printed) | quantisation alone / mismatch alone / noise alone / ripple alone | - | 34.34 at every corner / tt 34.17, ss 34.77, ff 33.74 / 34.34 / 34.34 | model, H | printed |
-| agreement | mean \|model code - transistor code\| over the ramp's judged conversions, typical parameters | <= 0.5 LSB | tt 0.058 (138 conversions) | model and extracted, H | met |
-| logic_bench | failures of the self-checking bench around the model (Icarus, seeded) | 0 | 0 (2197 conversions, 976 strobes, 1036 idle checks, 17 resets, 8 enable waits) | RTL and model, H | met |
-| flow_route, flow_setup, flow_hold | the logic through the stock OpenROAD flow, slow and fast with a 5% derate | 0, >= 0 ns, >= 0 ns | 0; 21.78 ns (slow); 0.255 ns (fast) | routed, H | met |
+| ramp_error | worst \|code - ideal\| once tracked, 0.3 to 0.9 V over 128 us (five pieces) | <= 1 LSB | tt: 1 (138 judged conversions) | extracted, I | met |
+| ramp_missing | codes never seen on the ramp's conversions | 0 | tt: 0 | extracted, I | met |
+| step_up | clocks to settle within 1 LSB, 0.4 to 0.8 V | <= 8 | tt 6, ss 6, ff 6 | extracted, I | met |
+| step_down | the same, 0.8 to 0.4 V | <= 8 | tt 6, ss 6, ff 6 | extracted, I | met |
+| step_idle | strobes while the input is within 1 LSB of the code | 0 | tt 0, ss 0, ff 0 | extracted, I | met |
+| ripple | worst \|code - ideal\|, mid-scale reached by tracking, 30 mVpp at 100 kHz on VDD | <= 1 LSB | tt 1, ss 1, ff 1 | extracted, I | met |
+| ripple_strobes (own) | strobes over the same two ripple periods | 0 | tt 0, ss 0, ff 0 | extracted, I | met |
+| offset | VTC against DTC at mid-scale, 30 mismatch samples, untrimmed | mean +- 3 sigma within +-2 LSB | tt: -1.41 / +1.47 (sigma 0.48) | extracted, I | met, within this project's +-1.6 |
+| dnl | worst \|DNL\| of the 64 DTC start levels (from the bit weights), 20 samples a corner | <= 0.5 LSB | ss 0.077 to 0.108, ff 0.097 to 0.130 | extracted, I | met |
+| dnl_nominal (own) | the same from the bit weights, no mismatch; the bank fault's target | <= 0.5 LSB | tt 0.099 | extracted, I | met |
+| dnl_superposition (own) | DNL from the bit weights against the DNL measured, no mismatch | <= 0.05 LSB | tt 0.018 | extracted, I | met |
+| power | VDD + VREF + IS power, 20 kHz sine at -1 dBFS, with the logic | <= 50 uW | tt: 39.3 uW without the logic (42.3 before the comparators slept) | extracted, I | pending: the logic's share is not measured |
+| power_dc (stretch) | DC-input power over the sine's | <= 0.5 | tt: 0.94 without the logic | extracted, I | printed only; not measured with the logic |
+| startup_clocks (own) | clocks from EN (bias off before) until within 1 LSB, input 0.4 V, in the step bench's run | <= 18 | tt 10, ss 10, ff 10 | extracted, I | met |
+| startup_wrong_moves (own) | conversions moving away from the input from EN to the step | 0 | tt 0, ss 0, ff 0 | extracted, I | met |
+| late_decision (own) | the Vernier's last decision after CLK rise, VIN 0.3 V, the code coming down from reset | <= 470 ns | ss 466.9 (judged at ss only) | extracted, I | met |
+| gate_window_lo (own) | lowest input offset from V(code) where GATE opens | >= 1.0 LSB | tt 1.25, ss 1.35, ff 1.15 | extracted, I (the deck at reltol = 1e-4) | met |
+| gate_window_hi (own) | highest such offset | <= 1.5 LSB | tt 1.35, ss 1.45, ff 1.35 | extracted, I | met |
+| gate_window_monotonic (own) | sweeps where GATE closes again | 0 | tt 0, ss 0, ff 0 | extracted, I | met |
+| gate_g_lo, gate_g_hi (own) | the time subtractor's gate g, both signs | 1.05 to 1.45 LSB_t | tt 1.267 / 1.296, ss 1.303 / 1.341, ff 1.199 / 1.233 | schematic (time blocks), I | met |
+| vernier_threshold_error (own) | worst \|threshold k - k\| of the Vernier | <= 0.5 LSB_t | tt 0.088, ss 0.367, ff 0.248 | schematic, I | met |
+| bias_compliance, bias_source_current, bias_np_ratio, bias_settle (own) | the bias lines (NBC, the comparators' own, counted in bias_settle), loaded with every block's gates | >= 1.12 V; 2.85 to 3.6 uA; 0.97 to 1.03; <= 7 us | tt 1.445 V, 3.038 uA, 1.0019, 5.15 us; ss 1.375, 3.012, 1.0020, 5.19; ff 1.511, 3.058, 1.0016, 5.18 | schematic, I | met |
+| phase_t_no_rise, phase_t_no_fall, phase_chg_hold, phase_ens_low (own) | the phases' non-overlap, CHG after CLK, ENS low | 2 to 5 ns; 2 to 5 ns; >= 5 ns; held | tt 3.22, 3.08, 11.0 ns; ss 4.30, 4.11, 14.2; ff 2.78, 2.63, 9.6; held at each | schematic, I | met |
+| logic_reset | logic outputs unknown after reset (Icarus) | 0 | 0 | RTL, I | met |
+| levels_c0, levels_c32, levels_c63 (drawn core, own) | balance levels against their bin centres | within +-0.15 LSB | tt -0.02 / +0.02 / -0.02, ss -0.01 / +0.02 / +0.02, ff +0.00 / +0.04 / -0.01 | extracted, I | met |
+| comp_skew (drawn core, own) | worst difference of the two comparators' delays from their ramp's VREF crossing, input 1 LSB above and below the levels of codes 1, 32, 62 | <= 0.1 LSB_t | tt 0.034, ss 0.052, ff 0.040 | extracted, I | met |
+| drc, lvs, pex (drawn core) | both decks, netgen, Magic "c" | clean, match | clean, matched | extracted, I | met |
+| sndr | model SNDR, 20 kHz at -1 dBFS, the corner's block parameters (one mismatch sample of the core) | >= 32 dB | tt 34.27, ss 34.56, ff 33.07 | model, I | met |
+| sndr_stretch (stretch) | the same | >= 34 dB | ff 33.07 | model, I | printed only; misses at ff |
+| sndr split (printed) | quantisation alone / mismatch alone / noise alone / ripple alone | - | 34.34 at every corner / tt 34.28, ss 32.89, ff 33.10 / 34.34 / tt 34.34, ss 34.25, ff 34.34 | model, I | printed |
+| agreement | mean \|model code - transistor code\| over the ramp's judged conversions, typical parameters | <= 0.5 LSB | tt 0.000 (138 conversions; the review finds this row blind to a 0.5 LSB shift, DR-23) | model and extracted, I | met |
+| logic_bench | failures of the self-checking bench around the model (Icarus, seeded) | 0 | 0 (2197 conversions, 976 strobes, 1036 idle checks, 17 resets, 8 enable waits) | RTL and model, I | met |
+| flow_route, flow_setup, flow_hold | the logic through the stock OpenROAD flow, slow and fast with a 5% derate | 0, >= 0 ns, >= 0 ns | 0; 21.78 ns (slow); 0.255 ns (fast) | routed, I | met |
 
-Planted faults, all caught in run H (the gate fault is new there): the bank bits 4 and 3 swapped (schematic and layout script;
+Planted faults, all caught in run I: the bank bits 4 and 3 swapped (schematic and layout script;
 dnl_nominal), the logic's reset forgetting sign (logic_reset), one bank unit's bottom plate
 strapped to the neighbouring bit in the layout script (LVS), and the time subtractor's gate stage
 given the matched-delay stages' load (g ~2.3 LSB_t at tt; sndr).
 
-At the crossings outside CI (doc/crossings.rst) the bias and phases meet every own row; the gate
-and the Vernier miss theirs at slow-hot, fast-hot at 1.71 V and fast-cold at 1.89 V, as their
-steps follow temperature where the charging source does not
-(doc/notes/crossing-time-temperature.md). What is not met or not built is listed in
-`signoff/pending`, and CI prints it. The ramp's judged codes against their inputs are
-doc/ramp_codes.png (run H's codes, drawn by `tools/plot_ramp.py`).
+At the crossings outside CI (doc/crossings.rst) the bias and phases meet every own row, and the
+drawn core's levels meet +-0.15 LSB at four of the six; the two that pair the passives against the
+transistors miss (ss with MIM low +0.31, ff with MIM high -0.16). The gate and the Vernier miss
+theirs at slow-hot, fast-hot at 1.71 V and fast-cold at 1.89 V, as their steps follow temperature
+where the charging source does not (doc/notes/crossing-time-temperature.md). What is not met or not
+built is listed in `signoff/pending`, and CI prints it. The ramp's judged codes against their
+inputs are doc/ramp_codes.png (run I's codes, drawn by `tools/plot_ramp.py`).
 
 ## Layout of the repository
 
 - `cells/` the blocks; `benches/` the ngspice decks; `rtl/` the logic and its d_cosim wrapper;
   `layout/` the core's layout script; `tools/` the measurement code (`atilev_measure.py`), the
-  piece runner (`atilev_pieces.py`), run times and plots; `tests/` the own tests
+  piece runner (`atilev_pieces.py`), the offset's variance device by device
+  (`offset_sensitivity.py`, `make offset_sens`), run times and plots; `tests/` the own tests
   (`tests/test_measure.py`, `tests/test_run_times.py`, `tests/logic/`) and planted faults
   (`tests/faults/`); `crossings/` the crossing corners, outside CI.
 - `signoff/atilev.toml` the configuration of the whole (kind models), which includes the locked

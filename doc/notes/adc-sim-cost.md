@@ -15,3 +15,8 @@ each, its own NB source) and a 10-FET arbiter: 266 FETs in both blocks. Kit buff
 lines are buf_1, and the analog outputs enter the bridges directly (with their wire load). The
 step bench then ran 34.6 us in 15.5 minutes at tt (~27 s a conversion with chgtol = 1e-15, on a
 loaded machine).
+
+**The redrawn core (sleeping comparators, mirrored rows, shields, balance plate).** The step bench
+at tt (`signoff sim signoff/atilev.toml step --corner tt_1v80_27C`, 40.6 us, 27 converting clocks),
+on worktrees of f45f6d1 and of 0cf5919 run side by side with nothing else on the machine
+(2026-12-22): 695.8 s and 717.6 s of analysis time, +3%. Both gave the same step figures.

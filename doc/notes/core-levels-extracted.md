@@ -1,5 +1,8 @@
 # Core: levels of the extracted core, and the unit counts fitted to them
 
+The layouts below (up to H) carried a MOS trim on ramp_v; it is gone since the redraw of note
+"levels over the MIM corner", which also holds the counts now fitted. The fit rule below stands.
+
 Runs: `signoff sim signoff/atilev_core.toml levels --corner C` (extracted core, parasitics "c",
 bias and phases from the schematic), level error at codes 0 / 32 / 63 in LSB; 5 to 7.5 min a
 corner. VTC units and C_r as on the schematic unless named.
