@@ -138,3 +138,13 @@ within two points of the committed layout's; none simulated yet):
   area for more overdrive, as the ramp's headroom at 1.71 V allows.
 The first three together: sigma ~0.47 to ~0.41 LSB on the earlier layout; ~0.43 to ~0.37 on the
 committed one, by the same shares.
+
+**Delay with the larger mirror.** The load mirror at 1.2/8 quadruples d1's gate area, and the
+sleeping comparators start each ramp with d1 held at VDD. On the extracted core at ss the
+comparator's delay from the ramp's VREF crossing to CMP_V is 27.8 ns (levels bench, the crossings
+run of 0cf5919 at ss_1v71_0C; 32.0 ns at tt, 37.2 ns at ff in the drawn core's configuration),
+and the Vernier's last decision comes 466.9 ns after CLK rise at ss (row late_decision, run I),
+3 ns inside the logic's 470 ns. Stage 2 therefore stays at 2 uA: at 1 uA the comparator took
+~6 ns longer at tt on an earlier extraction (38 against 32 ns, note "offset sigma doubles on the
+extracted core"), which would
+take that decision past the budget; not rerun.
