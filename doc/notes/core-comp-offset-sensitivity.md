@@ -146,5 +146,4 @@ run of 0cf5919 at ss_1v71_0C; 32.0 ns at tt, 37.2 ns at ff in the drawn core's c
 and the Vernier's last decision comes 466.9 ns after CLK rise at ss (row late_decision, run I),
 3 ns inside the logic's 470 ns. Stage 2 therefore stays at 2 uA: at 1 uA the comparator took
 ~6 ns longer at tt on an earlier extraction (38 against 32 ns, note "offset sigma doubles on the
-extracted core"), which would
-take that decision past the budget; not rerun.
+extracted core"), which would take that decision past the budget; not rerun.
