@@ -193,9 +193,9 @@ is the drawn core's netlist with its capacitances, simulated with the rest as sc
        the DTC's joiner in segments by weight (bits 5 to 2), two end dummies (bits 1 and 0); what
        would stay at VSS moved onto bp_o (end dummies, the shield's rest, shields beside the
        top-plate bus), which is switched at every code. The fixed capacitance left on the DTC top
-       plate is balanced by a metal plate on ramp_v (~40 fF), charged from 0 like it: the two ramp
-       nodes differ on purpose, and the two converters' totals are equal (1340 fF), so both ramps
-       share their slope. Counts refitted at tt (VTC 117.30 Cu, C_r 22.58 Cu). A deviation from the
+       plate is balanced by a metal plate on ramp_v (~39 fF), charged from 0 like it: the two ramp
+       nodes differ on purpose, and the two converters' totals are equal (~1337 fF), so both
+       ramps share their slope. Counts refitted at tt (VTC 117.33 Cu, C_r 22.31 Cu). A deviation from the
        fix as written ("equal ramp-node C"): with 18 fF of top_d's wiring still at VSS after the
        shields, equal ramp nodes left a +-0.6 LSB offset across the MIM corner
        (doc/notes/core-levels-mim-corner.md).

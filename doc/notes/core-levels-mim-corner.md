@@ -29,9 +29,10 @@ under the joiner added 9.7 fF and took 1.4 from VSS.
 - bp_o shield tracks on both sides of the DTC's top-plate bus in the switch row;
 - top_d to VSS 27.1 -> 18.3 fF; the bits 0.93 to 1.06 fF a Cu (bits 1 and 0: 0.73, 0.82);
 - the ramp-node balance: a metal4 plate on ramp_v over a VSS metal3 plate right of the array,
-  10 x 35 um, ~40 fF, which is charged from 0 like F_D. Metal on both sides, so it does not move
+  10 x 32 um (ramp_v 105.2 fF of wiring against ramp_d's 66.0), which is charged from 0 like F_D. Metal on both sides, so it does not move
   with the transistor corner, as the MOS trim's charge did; it also evens the two converters' total
-  capacitance (1340 fF each), so both ramps have the same slope at the comparators.
+  capacitance (~1337 fF each, MIM at 9.52 fF a Cu), so both ramps have the same slope at the
+  comparators.
 
 **Attempts** (levels bench, extracted core; shifts are ss and ff against tt at codes 0 / 32 / 63):
 
@@ -43,8 +44,15 @@ under the joiner added 9.7 fF and took 1.4 from VSS.
 | 2 with 60% of the shield on the bits | +0.75 / +0.32 / -0.09 | -0.00 / +0.10 / +0.23 | +0.04 / -0.11 / -0.23 |
 | 2 with the plate 10 x 30 um | +1.23 / +1.10 / +0.93 | -0.06 / -0.02 / +0.14 | +0.15 / +0.02 / -0.06 |
 | 3: joiner 6 um, plate 10 x 35 um | +1.00 / +1.26 / +1.42 | -0.01 / -0.02 / +0.09 | +0.05 / +0.06 / +0.02 |
-| 3, counts refitted at tt (VTC 117.30 Cu, C_r 22.58), committed | +0.01 / +0.06 / +0.02 | ss: -0.01 / +0.02 / +0.03 | ff: +0.09 / +0.13 / +0.09 |
+| 3, counts refitted at tt (VTC 117.30 Cu, C_r 22.58) | +0.01 / +0.06 / +0.02 | ss: -0.01 / +0.02 / +0.03 | ff: +0.09 / +0.13 / +0.09 |
+| 4: 3 with the plate 10 x 24 um, not refitted | -1.10 / -1.06 / -1.08 | +0.15 / +0.14 / +0.12 | -0.15 / -0.15 / -0.14 |
+| 5: plate 10 x 32 um, counts refitted at tt (VTC 117.33 Cu, C_r 22.31), committed | -0.02 / +0.02 / -0.02 | ss: -0.01 / +0.02 / +0.02 | ff: +0.00 / +0.04 / -0.01 |
 
-The last row gives the levels themselves at ss and ff, not shifts. The two sensitivity rows fixed
-layout 3: the bits' share moves code 0 only, the plate every code. Refit rule: note "levels of the
-extracted core".
+Rows 3 and 5 give the levels themselves at ss and ff, not shifts; rows 3 to 5 ran with
+reltol = 1e-4 added, as signoff/atilev_core.toml now does. The two sensitivity rows fixed layout
+3: the bits' share moves code 0 only, the plate every code. Layout 3 left the crossings that pair
+the MIM corner against the transistors' up to +0.40 LSB (ss, MIM low); the plate's size trades
+that against sign-off's corners, which row 4 shows (a plate that cancels the MIM corner leaves the
+transistors' own +-0.15 at ss and ff). Row 5 sits between: sign-off's corners within 0.04 LSB, the
+crossings within 0.15 but for ss with MIM low (+0.31) and ff with MIM high (-0.16), doc/crossings.rst.
+Refit rule: note "levels of the extracted core".
