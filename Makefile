@@ -11,7 +11,7 @@
 #                 signoff/, and the pending list
 #   make crossings  each block's shortest bench at the crossings (outside CI, two runs at a time)
 #   make offset_sens  the offset's variance device by device on the extracted core at tt (two
-#                 runs at a time, ~20 minutes); the 30-sample sigma beside it with MC=1
+#                 runs at a time, ~90 offset runs); the 30-sample sigma beside it with MC=1
 #   make clean    removes what these targets built
 # No -march=native anywhere: gcc 12.2 miscompiles under it on some hosts.
 

@@ -709,8 +709,9 @@ for jx, jy, rows, name in ((JL, jy_d, set(range(NR)) - ROWS_V, "top_d"), (JR, jy
 # ---- DTC JOINER SHIELD ----
 # metal4 under top_d's joiner in segments: bits by weight, the rest on bp_o (always switched);
 # each segment tied by a metal3 riser to its own track in the nearest channel
-segs = [("bp_o", 1.0 - JFRAC)] + [(n, JFRAC * w / 30.0) for n, w in
-                                   (("bp5", 16), ("bp4", 8), ("bp3", 4), ("bp2", 2))]
+SHIELD_BITS = (("bp5", 16), ("bp4", 8), ("bp3", 4), ("bp2", 2))
+segs = [("bp_o", 1.0 - JFRAC)] + [(n, JFRAC * w / sum(v for _, v in SHIELD_BITS))
+                                  for n, w in SHIELD_BITS]
 y0 = jy_d + 0.6 + 0.6
 y1 = max(row_y[r] for r in set(range(NR)) - ROWS_V) + 0.8
 avail = y1 - y0 - 0.4 * (len(segs) - 1)
