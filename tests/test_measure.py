@@ -4,6 +4,7 @@ The waves are made here: CLK at 1 MHz with 2 ns edges, the code of conversion k 
 after CLK's k-th falling edge, in the wrdata layout that the benches write.
 """
 import os
+import re
 import subprocess
 import sys
 
@@ -571,6 +572,38 @@ def test_gate_window_chg_before_the_coarse_clock_edge_is_found(tmp_path):
     assert rc == 0, err
     rows = (tmp_path / "gatewin.csv").read_text().splitlines()
     assert float(rows[1].split(",")[-1]) == pytest.approx(10.0, abs=0.01)
+
+
+def test_gatewin_piece_params_known_answer():
+    import gen_gatewin as g
+    p = g.piece_params(33)
+    assert float(p["vlev"]) == pytest.approx(0.3 + 33.5 * 0.6 / 64, abs=1e-7)
+    assert [p[f"b{b}"] for b in range(5, -1, -1)] == ["1", "0", "0", "0", "0", "1"]
+    assert g.piece_params(1)["b0"] == "1" and g.piece_params(1)["b1"] == "0"
+
+
+def test_gatewin_pieces_sweep_both_signs_after_warm_up():
+    import gen_gatewin as g
+    xs = g.offsets()
+    assert xs[:g.WARMUP] == [0.0] * g.WARMUP and g.conversions() == len(xs)
+    swept = xs[g.WARMUP:]
+    assert sorted(x for x in swept if x > 0) == sorted(g.OFFSETS)
+    assert sorted(-x for x in swept if x < 0) == sorted(g.OFFSETS)
+
+
+def test_gatewin_deck_names_the_pieces_params():
+    import gen_gatewin as g
+    with open(os.path.join(HERE, "..", "benches", "gatewin.sp")) as f:
+        line = next(x for x in f if x.startswith(".param"))
+    assert sorted(re.findall(r"(\w+)=", line)) == sorted(g.piece_params(1))
+
+
+def test_gate_window_convs_over_pieces_in_both_orders():
+    a = m.gate_conversions(gatewin_cols(sweep(1, 1, 1.15) + sweep(1, -1, 1.35)), VDD / 2)
+    b = m.gate_conversions(gatewin_cols(sweep(62, 1, 1.45) + sweep(62, -1, 1.25)), VDD / 2)
+    for convs in (a + b, b + a):
+        f = m.gate_window_convs(convs)
+        assert f["lo_lsb"] == pytest.approx(1.15) and f["hi_lsb"] == pytest.approx(1.45)
 
 
 # ---- the ramp's pieces ----

@@ -299,8 +299,13 @@ def gate_window(cols, thr):
     Returns the lowest and highest thresholds over the groups and the number of groups where GATE
     closes again at a larger offset."""
     need(cols, "time", "clk", "vsrc", "gate", *DB_BITS)
+    return gate_window_convs(gate_conversions(cols, thr))
+
+
+def gate_window_convs(convs):
+    """gate_window's figures from conversions as gate_conversions gives them."""
     groups = {}
-    for r in gate_conversions(cols, thr):
+    for r in convs:
         if abs(r["x"]) < 0.5:
             continue  # a warm-up conversion at the level itself
         groups.setdefault((r["code"], r["x"] > 0), []).append((abs(r["x"]), r["gate"]))
@@ -363,13 +368,14 @@ def gate_edges(convs, edges, thr):
     return convs
 
 
-def write_gate_edges(path, convs):
+def write_gate_edges(f, convs, header=True):
+    """Writes the conversions' edges as CSV to the open file f."""
     keys = ["t", "code", "x", "gate", "ramp_v_ns", "ramp_d_ns", "cmp_v_ns", "cmp_d_ns", "residue_ns"]
-    with open(path, "w") as f:
+    if header:
         f.write(",".join(k if k != "t" else "t_us" for k in keys) + "\n")
-        for c in convs:
-            vals = [c["t"] * 1e6, c["code"], c["x"], c["gate"]] + [c[k] for k in keys[4:]]
-            f.write(",".join(f"{v:.4f}" if isinstance(v, float) else str(v) for v in vals) + "\n")
+    for c in convs:
+        vals = [c["t"] * 1e6, c["code"], c["x"], c["gate"]] + [c[k] for k in keys[4:]]
+        f.write(",".join(f"{v:.4f}" if isinstance(v, float) else str(v) for v in vals) + "\n")
 
 
 def env_float(name):
@@ -413,7 +419,8 @@ def figures(kind, args):
         # the conversions' edges first, so that a failed figure can be diagnosed
         edges = read_waves(os.path.join(os.path.dirname(path), "edges.txt"))
         convs = gate_edges(gate_conversions(cols, thr), edges, thr)
-        write_gate_edges(os.path.join(os.path.dirname(path), "gatewin.csv"), convs)
+        with open(os.path.join(os.path.dirname(path), "gatewin.csv"), "w") as f:
+            write_gate_edges(f, convs)
         return gate_window(cols, thr)
     convs = conversions(cols, thr)
     if kind == "step":

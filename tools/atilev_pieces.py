@@ -3,6 +3,7 @@
 
     python3 tools/atilev_pieces.py ramp     (signoff's command bench ramp)
     python3 tools/atilev_pieces.py power    (signoff's command bench power)
+    python3 tools/atilev_pieces.py gatewin  (signoff's command bench gatewin: one code a piece)
 
 Each piece is the bench's deck (benches/BENCH.sp) with its PIECE .param line set, entered from
 reset. The ramp also runs the model on each piece's input (tools/atilev_model_ramp.py) with the
@@ -18,6 +19,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import atilev_measure as am  # noqa: E402
 import atilev_model_ramp as amr  # noqa: E402
+import gen_gatewin  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -183,8 +185,24 @@ def power(thr):
     return am.power_figures(p_pos, p_neg, p_dc)
 
 
+def gatewin(thr):
+    """Where GATE opens: each code's sweep a piece; the window over all of them."""
+    dirs = run_pieces("gatewin", [gen_gatewin.piece_params(c) for c in gen_gatewin.CODES])
+    convs = []
+    with open(os.path.join(os.environ["SIGNOFF_DIR"], "gatewin.csv"), "w") as f:
+        for i, d in enumerate(dirs):
+            cols = am.read_waves(os.path.join(d, "waves.txt"))
+            edges = am.read_waves(os.path.join(d, "edges.txt"))
+            piece = am.gate_conversions(cols, thr)
+            if len(piece) != gen_gatewin.conversions():
+                raise am.MeasureError(f"{d}: {len(piece)} conversions, expected {gen_gatewin.conversions()}")
+            am.write_gate_edges(f, am.gate_edges(piece, edges, thr), header=(i == 0))
+            convs += piece
+    return am.gate_window_convs(convs)
+
+
 def main(argv):
-    benches = {"ramp": ramp, "power": power}
+    benches = {"ramp": ramp, "power": power, "gatewin": gatewin}
     if len(argv) != 2 or argv[1] not in benches:
         print(__doc__, file=sys.stderr)
         return 2

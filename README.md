@@ -89,6 +89,9 @@ resolves ~0.2 ns (doc/notes/core-comp-matched-pair.md). So:
 - offset and levels (the core with its phases and bias) take the whole-ADC decks' 10 ns maximum
   step (doc/notes/core-bench-max-step.md); skew (the two comparators' delays from their ramps'
   crossings, six conversions) and levels run in the drawn core's configuration.
+- gatewin (the gate-window rows): the core and time subtractor with the code held, one code a
+  piece (codes 1, 32 and 62, three pieces in parallel, `tools/atilev_pieces.py gatewin`), each
+  two warm-up conversions at the code's level, then 10 offsets above it and 10 below.
 - late (late_decision): the whole ADC at ss with VIN at 0.3 V and the code coming down from
   reset, five conversions; the Vernier's last time comparator must decide by 470 ns after CLK rise.
 - model (sndr, sndr_stretch): `model/run_model.sh` simulates the blocks at the corner
