@@ -5,6 +5,9 @@
 #                 failures = N of the bench around the model)
 #   make sndr PARAMS=FILE  the model's SNDR on a 20 kHz sine, all terms and each alone
 #   make layout   build/layout/atilev_core.gds, the drawn core
+#   make demo     the whole ADC from reset on a short step at tt (~5 minutes of one core): prints
+#                 each code as it comes, then the model's beside it, and writes build/demo/demo.png
+#   make demo_params  model/params_tt.txt, the demo's model input, from the model bench at tt
 #   make ramp     the main job: the whole ADC on the typical ramp; prints its codes and figures and
 #                 writes build/ramp/ramp_codes.png (code against input)
 #   make test     what CI runs: builds, the own tests, `signoff run` on each configuration in
@@ -20,7 +23,7 @@ BUILD   := build
 RTL_OUT := $(BUILD)/rtl
 RTL_SRC := rtl/atilev_cosim.v rtl/atilev_logic.sv
 
-.PHONY: all cosim logic sndr layout ramp test pytest signoff clean crossings offset_sens
+.PHONY: all cosim logic sndr layout demo demo_params ramp test pytest signoff clean crossings offset_sens
 
 all: cosim logic layout
 
@@ -58,7 +61,14 @@ $(BUILD)/layout/lvs/%.spice: cells/%.spice
 
 RAMP_DIR := $(BUILD)/signoff/atilev.sim.ramp/spec/ramp/tt_1v80_27C
 
-ramp: cosim
+demo: cosim layout
+	python3 tools/atilev_demo.py
+
+demo_params: cosim layout
+	signoff sim signoff/atilev.toml model --corner tt_1v80_27C --out $(BUILD)/demo_params
+	python3 tools/atilev_demo.py --write-params $(BUILD)/demo_params/spec/model/tt_1v80_27C
+
+ramp: cosim layout
 	signoff sim signoff/atilev.toml ramp --corner tt_1v80_27C
 	mkdir -p $(BUILD)/ramp
 	cp $(RAMP_DIR)/codes.csv $(BUILD)/ramp/ramp_codes.csv
@@ -92,4 +102,4 @@ offset_sens: layout
 	python3 tools/offset_sensitivity.py --jobs 2 $(SENS_MC)
 
 clean:
-	rm -rf $(RTL_OUT) $(BUILD)/tests/logic $(BUILD)/layout $(BUILD)/model
+	rm -rf $(RTL_OUT) $(BUILD)/tests/logic $(BUILD)/layout $(BUILD)/model $(BUILD)/demo $(BUILD)/demo_params

@@ -26,6 +26,9 @@ How the long benches run
 - model: the blocks at each corner (about 7 minutes of one core), then the model in Icarus.
 - dnl: 20 mismatch samples at ss and at ff, each measuring 8 codes and building the 64 levels from
   the bit weights (doc/notes/core-dnl-bit-weights.md); one nominal sweep of all 64 codes.
+- gatewin: the core and time subtractor with the code held, one code a piece (1, 32 and 62,
+  ``tools/atilev_pieces.py gatewin``), 22 conversions each (two warm-ups at the code's level,
+  then 10 offsets above and 10 below), at reltol = 1e-4.
 - the planted faults aim at short nominal rows: the bank-bit fault at dnl_nominal (one 8-code run at tt),
   the logic's at the Icarus reset test, the layout's at LVS, the gate's at sndr (the model bench
   at three corners).

@@ -26,6 +26,8 @@ that failed is on the pending list, `signoff/pending`.
 
 From a fresh clone:
 
+    make demo     # first look, ~5 minutes: the whole ADC from reset on a short step at tt, each
+                  # code printed as it comes, the model's codes beside them, build/demo/demo.png
     make ramp     # the main job: the whole ADC on the typical ramp (five pieces in parallel);
                   # prints the codes and writes build/ramp/ramp_codes.png (code against input)
     make layout   # the drawn core, build/layout/atilev_core.gds
