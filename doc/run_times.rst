@@ -38,67 +38,77 @@ How the long benches run
 The last CI run
 ---------------
 
-Run I: the local ``.ci/run`` of commit 5c4bfeb (clean clone, empty HOME, the lock beside it),
-2026-12-21, on this 8-core machine with nothing else running: **4176 s (69.6 minutes)**; ``time``
-gave real 69m36s, **user 459.6 minutes**, sys 2.1 minutes. The drawn core's configuration ended
+Run L: the local ``.ci/run`` of commit aab6f0d (clean clone, empty HOME, the lock beside it),
+2026-12-22, on this 8-core machine with nothing else running: **4295 s (71.6 minutes)**; ``time``
+gave real 71m34s, **user 546.3 minutes**, sys 2.6 minutes. The drawn core's configuration ended
 SIGNOFF PASS, the whole ADC's SIGNOFF OPEN (the power row). Its log's run-time lines, with each
-bench's start and end in minutes from the start of CI (from its run folders' file times):
+bench's start and end in minutes from the start of CI (from its run folders' file times), and
+run I's (commit 5c4bfeb, 2026-12-21: 69.6 minutes, user 459.6) beside them:
 
-============================== ====== ========== ================== ==============
-bench                          runs   wall       summed run time    from, to
-============================== ====== ========== ================== ==============
-atilev_core.toml: levels       3      11.7 min   17.8 min           (reltol 1e-4)
-atilev_core.toml: skew         3      15.2 min   22.7 min           (reltol 1e-4)
-ramp (five pieces, and the     1      44.1 min   235.1 min          0.6 to 44.7
+============================== ====== ========== ================== ============== ===============
+bench                          runs   wall       summed run time    from, to       run I: summed,
+                                                                                   from, to
+============================== ====== ========== ================== ============== ===============
+atilev_core.toml: levels       3      13.4 min   20.6 min           1.1 to 14.5    17.8
+atilev_core.toml: skew         3      16.2 min   24.2 min           8.6 to 24.8    22.7
+ramp (five pieces, and the     1      53.9 min   277.0 min          0.7 to 54.6    235.1, 0.6-44.7
 model's blocks at tt)
-step (with the start-up rows)  3      41.7 min   120.6 min          0.6 to 42.3
-ripple                         3      25.2 min   73.6 min           0.6 to 25.9
-power (three pieces)           1      26.4 min   61.1 min           26.1 to 52.6
-offset                         30     8.1 min    36.3 min           0.6 to 8.8
-dnl                            41     34.0 min   101.0 min          8.1 to 42.1
-dnl_sweep                      1      9.6 min    9.5 min            40.3 to 49.9
-model (three corners)          3      9.4 min    64.6 min           26.2 to 35.6
-late (ss)                      1      11.4 min   11.3 min           28.5 to 39.9
-flow                           1      9.3 min    not printed        28.1 to 37.5
-gatewin (reltol 1e-4)          3      30.4 min   87.1 min           35.6 to 66.0
-gate                           3      8.4 min    11.3 min           28.7 to 37.0
-vernier                        3      7.5 min    16.7 min           34.2 to 41.6
-bias                           3      0.8 min    0.8 min            28.2 to 29.0
-phase                          3      1.3 min    1.6 min            39.1 to 40.4
-logic (Icarus)                 1      0.0 min    not printed        28.1
-============================== ====== ========== ================== ==============
+step (with the start-up rows)  3      49.0 min   141.0 min          0.7 to 49.7    120.6, 0.6-42.3
+ripple                         3      27.6 min   80.4 min           0.7 to 28.3    73.6, 0.6-25.9
+power (three pieces)           1      38.7 min   89.5 min           28.6 to 67.3   61.1, 26.1-52.6
+offset                         30     8.6 min    39.9 min           0.7 to 9.3     36.3, 0.6-8.8
+dnl                            41     41.6 min   114.8 min          9.0 to 50.6    101.0, 8.1-42.1
+dnl_sweep                      1      16.3 min   16.2 min           47.7 to 64.0   9.5, 40.3-49.9
+model (three corners)          3      13.2 min   93.8 min           28.6 to 41.8   64.6, 26.2-35.6
+late (ss)                      1      15.3 min   15.1 min           32.3 to 47.7   11.3, 28.5-39.9
+flow                           1      12.5 min   not printed        32.1 to 44.6   28.1-37.5
+gatewin (three pieces a        3      25.2 min   196.8 min          41.8 to 67.0   87.1, 35.6-66.0
+corner, reltol 1e-4)                                                               (one deck)
+gate                           3      12.2 min   15.6 min           32.4 to 44.6   11.3, 28.7-37.0
+vernier                        3      10.6 min   24.1 min           39.9 to 50.5   16.7, 34.2-41.6
+bias                           3      1.0 min    1.1 min            32.1 to 33.1   0.8
+phase                          3      2.3 min    2.2 min            45.3 to 47.6   1.6
+logic (Icarus)                 1      0.0 min    not printed        32.1           28.1
+============================== ====== ========== ================== ============== ===============
 
-The faults check took 210 s after the benches (the whole ADC's three) and 11 s (the drawn core's
-layout fault). The flow and the logic bench print no analysis time (OpenROAD and Icarus).
+The faults check ran from 67.3 to 71.6 minutes (the whole ADC's three; 258 s) and took 14 s for
+the drawn core's layout fault. The flow and the logic bench print no analysis time (OpenROAD and
+Icarus).
 
-What this run added to the previous landing's work: the drawn core's configuration integrates
-with reltol = 1e-4 and holds the skew bench (levels 17.8 and skew 22.7 minutes of summed run time
-against 12.6 for levels in run H); the late bench at ss (11.3); the gate-window deck at reltol =
-1e-4 (87.1 against 78.8 in run H, which shared its machine; 1583 s against 1085 s for the tt deck
-alone under a like load, doc/notes/adc-gate-window-tt.md). The other benches' summed run times
-are all below run H's.
+What changed from run I: only the gate window, run as three pieces a corner (one code a piece,
+each with its own two warm-up conversions: 66 conversions a corner against 62), so that it would
+end with the other benches. It did not: every bench that ran before it was already 7 to 17%
+slower than in run I over the same first 40 minutes, where the two runs held the same decks
+(levels +16%, skew +7%, offset +10%, dnl +14%, step +17%), so the rows before it reached the
+gate window at 41.8 minutes, not 35.6; its nine pieces then shared the cores with the power
+bench's three and the dnl sweep to the end (power 38.7 minutes of wall against 26.4). Run L ended
+2 minutes later than run I with 87 minutes more user CPU: the machine's own speed moved between
+the two days by about as much as the change could gain, and the nine pieces at once added
+contention at the end. Its figures are run I's but for the gate window's lo at ff (README, run L).
 
-The gate window starts last: signoff fills its slots in the order of the rows (the locked rows
-first, whose offset and dnl samples hold many slots early), so the three gate-window runs, own
-rows, start at 35.6 minutes and end the run at 66.0; the other benches are done by 52.6. Run as
-pieces, as the ramp is, the gate window would end with them.
-
-A machine with 2 cores: the clean clone of f45f6d1 pinned to two cores took 70 minutes with 136
-minutes of user CPU (as measured before this work). This work adds, at one core's speed alone,
-about 6 minutes for the skew runs, 5 for levels at reltol = 1e-4, 4 for the late run and 16 for
-the gate window's reltol (its 46% on ~12 minutes a corner): ~31 minutes of CPU, ~16 minutes of
-wall on two cores, so **~86 minutes** estimated, under the ~100 that the review allowed. That
-estimate holds the whole-ADC conversion's cost as it was: the step deck at tt took 3% longer on
-the redrawn core than on f45f6d1's, side by side (doc/notes/adc-sim-cost.md), which adds ~4
-minutes more on two cores.
+A machine with 2 cores: the clean clone of f45f6d1 pinned to two cores took 70 minutes (136
+minutes of user CPU) on the machine where the 41.5 minutes were measured. Since f45f6d1 this work
+added, at one core's speed alone here, about 6 minutes for the skew runs, 5 for levels at reltol =
+1e-4, 4 for the late run, 16 for the gate window's reltol (its 46% on ~12 minutes a corner), ~2
+for the gate window's four more conversions a corner and ~4 for the 3% dearer step (the redrawn
+core against f45f6d1's, side by side, doc/notes/adc-sim-cost.md): ~37 minutes, ~28 on that
+machine (run K's ratio of 1.34, below), ~14 minutes of wall on two cores, so **~84 minutes**
+estimated, under the ~100 that the review allowed. Not measured: no run here was pinned to two
+cores.
 
 Against the goal of 45 minutes
 ------------------------------
 
-Not met on this machine: run I took 69.6 minutes on 8 cores, inside CI's 120; the previous
-landing's runs here took 61 (run G, before the model, the flow and the logic bench) and 81
-(run H, partly shared). A clean clone of f45f6d1 has run in 41.5 minutes on 8 cores (282 minutes
-of user CPU), a run not repeated on this machine.
+Not met. Run K measured this machine against the one where the goal's 41.5 minutes were taken:
+the local ``.ci/run`` of f45f6d1 itself (clean clone, empty HOME, 2026-12-22) took **3340 s (55.7
+minutes)**, user 411.6 minutes, here, against 41.5 minutes and 282 minutes of user CPU there: this
+machine takes 1.34 times the wall time on the same work. Its benches' wall times: ramp 46.0 min,
+step 43.0, dnl 30.3, power 26.5, ripple 25.7, gatewin 19.1 (one deck a corner, the common
+tolerance set), model 9.3.
+
+Scaled by 1.34, run I (69.6 minutes) would take ~52 minutes on that machine and run L (71.6) ~53:
+still over 45. Run I and run L here: 69.6 and 71.6 minutes; the previous landing's runs here took
+61 (run G, before the model, the flow and the logic bench) and 81 (run H, partly shared).
 
 What was cut between runs F and G (commit f769340, doc/notes/core-bench-max-step.md):
 
@@ -123,8 +133,10 @@ ripple 0 to 32, offset 0 to 10, dnl 9 to 44, power 31 to 59, gate-window 35 to 6
 Why it stays near an hour, from measurements on this machine:
 
 - Throughput: eight copies of one offset deck at once each took 1.29x the time of one alone
-  (24.4 s alone, 28.3 to 33.3 s with eight), so 8 cores give ~6.2 cores of one run alone; more
-  runs than cores share them without adding throughput.
+  (24.4 s alone, 28.3 to 33.3 s with eight), so 8 cores give ~6.2 cores of one run alone; eight
+  copies of a whole-ADC deck (the step deck cut at 14 us) took 1.43x the user CPU of one alone and
+  sixteen the same CPU in twice the wall (doc/notes/adc-sim-cost.md): ~5.6 cores. More runs than
+  cores share them without adding throughput.
 - The work: a whole-ADC conversion costs ~37 to 40 s of one core alone on the extracted core at
   tt while the input moves (the step deck at tt, 27 conversions after 14 us of lead-in, took
   1026 s with 7 other runs; 842 s with the core's schematic: the extraction's 181 MOSFETs, where
@@ -138,9 +150,13 @@ Why it stays near an hour, from measurements on this machine:
   sine's whole period, 30 offset and 40 dnl samples.
 
 So 45 minutes on 8 cores would need ~25% less simulation than the rows themselves ask for on this
-circuit, or a circuit cheaper to simulate. Not tried: a drawn core with fewer, wider fingers (the
-bank drivers' 13 fingers, the sources' dummies); a gate-window sweep with fewer offsets, or run as
-pieces.
+circuit, or a circuit cheaper to simulate (~15% less on the machine of the goal, by run K's
+ratio). Where a conversion's time points go (doc/notes/adc-sim-cost.md): the circuit's own
+switching events, with no idle stretch to cut. Tried: the gate window as pieces (run L, above),
+which did not shorten the run. Not tried: a drawn core with fewer, wider fingers (the bank
+drivers' 13 fingers, the sources' dummies); a gate-window sweep with fewer offsets; the gate and
+Vernier rows read from the model bench's own simulations of the same decks (its three corners
+run them again, ~20 minutes of summed run time).
 
 Earlier figures
 ---------------

@@ -117,9 +117,9 @@ resolves ~0.2 ns (doc/notes/core-comp-matched-pair.md). So:
 - the two sign-off runs share the cores: the drawn core's configuration a quarter, the whole
   ADC's one and a half slots a core (`tools/signoff_all.sh`).
 
-doc/run_times.rst gives the benches' wall and summed run times of the last local CI run (70 minutes
-on 8 cores in run I, not the 45 minutes that the review set, and why, with an estimate for 2
-cores); every CI log ends with its own.
+doc/run_times.rst gives the benches' wall and summed run times of the last local CI run (72 minutes
+on 8 cores in run L, not the 45 minutes that the review set, and why, with this machine against
+the one where that figure was measured and an estimate for 2 cores); every CI log ends with its own.
 
 ## Results
 
@@ -136,6 +136,14 @@ core's configuration):
 
       signoff run signoff/atilev_core.toml: SIGNOFF PASS atilev_core: 6 passed; not applicable: lef, rebuilt, goals
       signoff run signoff/atilev.toml: SIGNOFF OPEN atilev (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+- (K) the local `.ci/run` of commit f45f6d1 (clean clone, empty HOME; 2026-12-22), run to compare
+  this machine with the one where that commit took 41.5 minutes: 55.7 minutes, 411.6 minutes of
+  user CPU (doc/run_times.rst).
+- (L) the local `.ci/run` of commit aab6f0d (clean clone, empty HOME, the lock beside it;
+  2026-12-22, 71.6 minutes on 8 cores, 546.3 minutes of user CPU). It gave every figure of run I
+  again, but for the gate window, now run one code a piece: lo at ff 1.25 where run I had 1.15
+  (one decision at code 32, 1.2 LSB below its level, residue 3.235 ns against 3.242 in run I,
+  the gate's race between them). Its log ends with the same two verdicts as run I's.
 - (J) `signoff sim` runs while designing, on the extracted core of commits 3247df1 and 0cf5919:
   the crossings (doc/crossings.rst), the offset's variance device by device
   (doc/notes/core-comp-offset-sensitivity.md).
@@ -161,9 +169,9 @@ core's configuration):
 | startup_clocks (own) | clocks from EN (bias off before) until within 1 LSB, input 0.4 V, in the step bench's run | <= 18 | tt 10, ss 10, ff 10 | extracted, I | met |
 | startup_wrong_moves (own) | conversions moving away from the input from EN to the step | 0 | tt 0, ss 0, ff 0 | extracted, I | met |
 | late_decision (own) | the Vernier's last decision after CLK rise, VIN 0.3 V, the code coming down from reset | <= 470 ns | ss 466.9 (judged at ss only) | extracted, I | met |
-| gate_window_lo (own) | lowest input offset from V(code) where GATE opens | >= 1.0 LSB | tt 1.25, ss 1.35, ff 1.15 | extracted, I (the deck at reltol = 1e-4) | met |
-| gate_window_hi (own) | highest such offset | <= 1.5 LSB | tt 1.35, ss 1.45, ff 1.35 | extracted, I | met |
-| gate_window_monotonic (own) | sweeps where GATE closes again | 0 | tt 0, ss 0, ff 0 | extracted, I | met |
+| gate_window_lo (own) | lowest input offset from V(code) where GATE opens | >= 1.0 LSB | tt 1.25, ss 1.35, ff 1.25 | extracted, L (one code a piece, at reltol = 1e-4) | met |
+| gate_window_hi (own) | highest such offset | <= 1.5 LSB | tt 1.35, ss 1.45, ff 1.35 | extracted, L | met |
+| gate_window_monotonic (own) | sweeps where GATE closes again | 0 | tt 0, ss 0, ff 0 | extracted, L | met |
 | gate_g_lo, gate_g_hi (own) | the time subtractor's gate g, both signs | 1.05 to 1.45 LSB_t | tt 1.267 / 1.296, ss 1.303 / 1.341, ff 1.199 / 1.233 | schematic (time blocks), I | met |
 | vernier_threshold_error (own) | worst \|threshold k - k\| of the Vernier | <= 0.5 LSB_t | tt 0.088, ss 0.367, ff 0.248 | schematic, I | met |
 | bias_compliance, bias_source_current, bias_np_ratio, bias_settle (own) | the bias lines (NBC, the comparators' own, counted in bias_settle), loaded with every block's gates | >= 1.12 V; 2.85 to 3.6 uA; 0.97 to 1.03; <= 7 us | tt 1.445 V, 3.038 uA, 1.0019, 5.15 us; ss 1.375, 3.012, 1.0020, 5.19; ff 1.511, 3.058, 1.0016, 5.18 | schematic, I | met |
