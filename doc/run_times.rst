@@ -106,6 +106,10 @@ machine takes 1.34 times the wall time on the same work. Its benches' wall times
 step 43.0, dnl 30.3, power 26.5, ripple 25.7, gatewin 19.1 (one deck a corner, the common
 tolerance set), model 9.3.
 
+The CI that ran when each landed printed 4189 s (69.8 minutes) for f45f6d1 and 4289 s (71.5
+minutes) for 9810582 (the repeat of run I's figures): machines differ by more than these runs
+change between them, and only run K compares two commits on one machine.
+
 Scaled by 1.34, run I (69.6 minutes) would take ~52 minutes on that machine and run L (71.6) ~53:
 still over 45. Run I and run L here: 69.6 and 71.6 minutes; the previous landing's runs here took
 61 (run G, before the model, the flow and the logic bench) and 81 (run H, partly shared).
