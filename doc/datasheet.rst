@@ -46,7 +46,9 @@ pin        dir   function
 ========== ===== ===========================================================================
 VDD        power 1.71 to 1.89 V, shared with switching logic
 VSS        power ground
-VIN        in    0.3 to 0.9 V, from a source of up to 10 kOhm
+VIN        in    0.3 to 0.9 V, driven through at most 10 kOhm with no capacitor added at the pin:
+                 each sample reconnects the sampling capacitor from near VDD, and an added
+                 capacitor shifts the sample
 VREF       in    1.1 V reference for both converters' comparators and the DTC's bank
 IS         in    1 uA reference current into the bias mirror
 CLK        in    1 MHz, 1 ns edges; a conversion runs while CLK is high
