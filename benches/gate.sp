@@ -1,25 +1,15 @@
-* gate: the time subtractor's gate g and sign, and the Vernier behind it, in LSB_t
-* Per sign: g read from the edges at r = 1.25 LSB_t, (pg - first) - (tn - second); GATE must be
-* closed at r = 1.05 and open at 1.45. Then r = 3 runs the Vernier.
+* gate: the time subtractor's gate g and sign, and the Vernier behind it, in the core's own LSB_t
+* Per sign: g read from the edges at r = 1.25 LSB_t, (ga - first) - (gb - second), the two gate
+* stages' outputs; GATE must be closed at r = 1.05 and open at 1.45. Then r = 3 runs the Vernier.
 .param lsbt=3.4n
 VDD vdd 0 {vdd}
 VDDT vddt 0 {vdd}
 IIS vdd is 1u
 RIS vdd is 50meg
 VEN en 0 {vdd}
-XB vdd 0 is en nb nbc nc pb pc atilev_bias
-* ---- LSB_t REPLICA ----
-* C_T of unit MIMs charged by a copy of the converters' source
-XR1 s1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=13 ad=1.508 as=1.508 pd=10.98 ps=10.98
-XR2 s1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=13 ad=1.508 as=1.508 pd=10.98 ps=10.98
-XR3 s1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=13 ad=1.508 as=1.508 pd=10.98 ps=10.98
-XR4 r pc s1 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.5 ad=1.508 as=1.508 pd=10.98 ps=10.98
-XR5 r pc s1 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.5 ad=1.508 as=1.508 pd=10.98 ps=10.98
-XR6 r pc s1 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.5 ad=1.508 as=1.508 pd=10.98 ps=10.98
-XRC1 r 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=117
-XRC2 r 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=0.5595
-XRS r rst 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-VRST rst 0 PWL(0 {vdd} 100n {vdd} 101n 0)
+XB vdd 0 is en nb nbc nc pb pc ng atilev_bias
+* ---- LSB_t OF THE CORE ----
+.include core_lsbt.inc
 * ---- COMPARATOR OUTPUTS ----
 * rise at 150 ns into each cycle, the later by r; low from 505 ns, as while CHG is low
 VCV cvr 0 PWL(0 0
@@ -46,7 +36,7 @@ XID2 cd1 0 0 vdd vdd cd2 sky130_fd_sc_hd__inv_1
 VPV cv2 cmp_v 0
 VPD cd2 cmp_d 0
 VENS ens 0 {vdd}
-XT vddt 0 cmp_v cmp_d nb pb ens sign_a gate tpv tnv nc atilev_tsub
+XT vddt 0 cmp_v cmp_d nb pb ens sign_a gate tpv tnv nc vref ng atilev_tsub
 XV vddt 0 tpv tnv nb pb th7 th6 th5 th4 th3 th2 th1 nc atilev_vernier
 * ---- LOADS ----
 * the logic's bridge on each output
@@ -70,18 +60,20 @@ XLth7 th7 0 0 vdd vdd lth7 sky130_fd_sc_hd__buf_1
 CLth7 th7 0 5f
 .control
 set num_threads=1
-save r
-tran 0.2n 600n
-meas tran ra WHEN v(r)=0.3 CROSS=1
-meas tran rb WHEN v(r)=0.9 CROSS=1
-let lsbt_s = 9.375e-3*(rb-ra)/0.6
+save v(vdd) v(chg) v(ccv)
+tran 10n 3.75u
+rusage time
+let vc = 0.5*v(vdd)[0]
+meas tran a03 TRIG v(chg) VAL=$&vc RISE=1 TD=1.2u TARG v(ccv) VAL=$&vc RISE=1 TD=1.2u
+meas tran a09 TRIG v(chg) VAL=$&vc RISE=1 TD=3.2u TARG v(ccv) VAL=$&vc RISE=1 TD=3.2u
+let lsbt_s = (a03 - a09)/64
+set lsbts = "$&lsbt_s"
 alterparam lsbt = $&lsbt_s
+alterparam clkon = 0
 reset
-save r vdd cmp_v cmp_d gate sign_a tpv tnv xt.tp xt.tn xt.pg xv.f1 xv.f7 xv.s2 xv.s14 i(VDDT) i(VPV) i(VPD)
+save vdd cmp_v cmp_d gate sign_a tpv tnv xt.tp xt.gb xt.ga xv.f1 xv.f7 xv.s2 xv.s14 i(VDDT) i(VPV) i(VPD)
 tran 1n 8.2u
-meas tran ra WHEN v(r)=0.3 CROSS=1
-meas tran rb WHEN v(r)=0.9 CROSS=1
-let lsbt2 = 9.375e-3*(rb-ra)/0.6
+let lsbt2 = $lsbts
 meas tran vd FIND v(vdd) AT=1u
 let vh = vd/2
 set vhs = "$&vh"
@@ -89,14 +81,14 @@ set vhs = "$&vh"
 * cycle 2: CMP_V first; cycle 5: CMP_D first
 meas tran pv1 WHEN v(cmp_v)=$vhs RISE=1 FROM=2u
 meas tran pd1 WHEN v(cmp_d)=$vhs RISE=1 FROM=2u
-meas tran pg1 WHEN v(xt.pg)=$vhs RISE=1 FROM=2u
-meas tran tn1 WHEN v(xt.tn)=$vhs RISE=1 FROM=2u
-let gpos = ((pg1 - pv1) - (tn1 - pd1))/lsbt2
+meas tran pa1 WHEN v(xt.ga)=$vhs RISE=1 FROM=2u
+meas tran pb1 WHEN v(xt.gb)=$vhs RISE=1 FROM=2u
+let gpos = ((pa1 - pv1) - (pb1 - pd1))/lsbt2
 meas tran pv2 WHEN v(cmp_v)=$vhs RISE=1 FROM=5u
 meas tran pd2 WHEN v(cmp_d)=$vhs RISE=1 FROM=5u
-meas tran pg2 WHEN v(xt.pg)=$vhs RISE=1 FROM=5u
-meas tran tn2 WHEN v(xt.tn)=$vhs RISE=1 FROM=5u
-let gneg = ((pg2 - pd2) - (tn2 - pv2))/lsbt2
+meas tran pa2 WHEN v(xt.ga)=$vhs RISE=1 FROM=5u
+meas tran pb2 WHEN v(xt.gb)=$vhs RISE=1 FROM=5u
+let gneg = ((pa2 - pd2) - (pb2 - pv2))/lsbt2
 let glo = gpos
 let ghi = gneg
 if gneg lt gpos

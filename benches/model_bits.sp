@@ -9,7 +9,7 @@ IIS vddb is 1u
 RIS vddb is 50meg
 * bias off: the charging sources stay off, the comparators too
 VENB enb 0 0
-XB vddb 0 is enb nb nbc nc pb pc atilev_bias
+XB vddb 0 is enb nb nbc nc pb pc ng atilev_bias
 VEN en 0 {vdd}
 VREF vrefs 0 {1.1 + 0}
 RREF vrefs vref 100

@@ -10,7 +10,7 @@ VDDB vddb 0 {vdd}
 IIS vddb is 1u
 RIS vddb is 50meg
 VEN en 0 {vdd}
-XB vddb 0 is en nb nbc nc pb pc atilev_bias
+XB vddb 0 is en nb nbc nc pb pc ng atilev_bias
 * VREF 1.1 V through 100 Ohm
 VREF vrefs 0 {1.1 + 0}
 RREF vrefs vref 100

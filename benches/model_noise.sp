@@ -10,7 +10,7 @@ VDD vdd 0 {vdd}
 IIS vdd is 1u
 RIS vdd is 50meg
 VEN en 0 {vdd}
-XB vdd 0 is en nb nbc nc pb pc atilev_bias
+XB vdd 0 is en nb nbc nc pb pc ng atilev_bias
 * VREF 1.1 V through 100 Ohm
 VREF vrefs 0 {1.1 + 0}
 RREF vrefs vref 100

@@ -1,4 +1,4 @@
-* vernier: the Vernier converter's seven thresholds, in LSB_t
+* vernier: the Vernier converter's seven thresholds, in the core's own LSB_t
 * Residue r = 0, 0.5 .. 7.5 LSB_t, one conversion each. At r = k the threshold k is read from the
 * lines' edges, (s_2k - TPV) - (f_k - TNV); at r = k + 0.5 THERM must read k.
 .param lsbt=3.4n
@@ -7,19 +7,9 @@ VDDV vddv 0 {vdd}
 IIS vdd is 1u
 RIS vdd is 50meg
 VEN en 0 {vdd}
-XB vdd 0 is en nb nbc nc pb pc atilev_bias
-* ---- LSB_t REPLICA ----
-* C_T of unit MIMs charged by a copy of the converters' source
-XR1 s1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=13 ad=1.508 as=1.508 pd=10.98 ps=10.98
-XR2 s1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=13 ad=1.508 as=1.508 pd=10.98 ps=10.98
-XR3 s1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=13 ad=1.508 as=1.508 pd=10.98 ps=10.98
-XR4 r pc s1 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.5 ad=1.508 as=1.508 pd=10.98 ps=10.98
-XR5 r pc s1 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.5 ad=1.508 as=1.508 pd=10.98 ps=10.98
-XR6 r pc s1 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.5 ad=1.508 as=1.508 pd=10.98 ps=10.98
-XRC1 r 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=117
-XRC2 r 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=0.5595
-XRS r rst 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-VRST rst 0 PWL(0 {vdd} 100n {vdd} 101n 0)
+XB vdd 0 is en nb nbc nc pb pc ng atilev_bias
+* ---- LSB_t OF THE CORE ----
+.include core_lsbt.inc
 * ---- EDGES ----
 * TPV at 150 ns into each cycle, TNV r later, both low from 505 ns
 VTP tpr 0 PWL(0 0
@@ -80,19 +70,21 @@ XLT7 th7 0 0 vdd vdd lt7 sky130_fd_sc_hd__buf_1
 CLT7 th7 0 5f
 .control
 set num_threads=1
-save r
-tran 0.2n 600n
-meas tran ra WHEN v(r)=0.3 CROSS=1
-meas tran rb WHEN v(r)=0.9 CROSS=1
-let lsbt_s = 9.375e-3*(rb-ra)/0.6
+save v(vdd) v(chg) v(ccv)
+tran 10n 3.75u
+rusage time
+let vc = 0.5*v(vdd)[0]
+meas tran a03 TRIG v(chg) VAL=$&vc RISE=1 TD=1.2u TARG v(ccv) VAL=$&vc RISE=1 TD=1.2u
+meas tran a09 TRIG v(chg) VAL=$&vc RISE=1 TD=3.2u TARG v(ccv) VAL=$&vc RISE=1 TD=3.2u
+let lsbt_s = (a03 - a09)/64
+set lsbts = "$&lsbt_s"
 alterparam lsbt = $&lsbt_s
+alterparam clkon = 0
 reset
-save r vdd tpv tnv th1 th2 th3 th4 th5 th6 th7 i(VDDV)
+save vdd tpv tnv th1 th2 th3 th4 th5 th6 th7 i(VDDV)
 + xv.s2 xv.s4 xv.s6 xv.s8 xv.s10 xv.s12 xv.s14 xv.f1 xv.f2 xv.f3 xv.f4 xv.f5 xv.f6 xv.f7
 tran 1n 17u
-meas tran ra WHEN v(r)=0.3 CROSS=1
-meas tran rb WHEN v(r)=0.9 CROSS=1
-let lsbt2 = 9.375e-3*(rb-ra)/0.6
+let lsbt2 = $lsbts
 meas tran vd FIND v(vdd) AT=1u
 let vh = vd/2
 set vhs = "$&vh"

@@ -6,7 +6,7 @@
 * ---- BIAS ----
 * enabled from the EN pin directly: its lines settle during the logic's enable wait
 XBEN EN VSS VSS VDD VDD en_b sky130_fd_sc_hd__buf_1
-XBIAS VDD VSS IS en_b NB NBC NC PB PC atilev_bias
+XBIAS VDD VSS IS en_b NB NBC NC PB PC NG atilev_bias
 
 * ---- PHASES ----
 XPH VDD VSS CLK ENS PH_S PH_SB PH_R CHG CHGB atilev_phase
@@ -21,7 +21,7 @@ CWCD CMP_D VSS 10f $ * WIRE
 CWEN ENS VSS 20f $ * WIRE
 
 * ---- TIME SUBTRACTOR AND VERNIER ----
-XTSUB VDD VSS CMP_V CMP_D NB PB ENS SIGN_A GATE TPV TNV NC atilev_tsub
+XTSUB VDD VSS CMP_V CMP_D NB PB ENS SIGN_A GATE TPV TNV NC VREF NG atilev_tsub
 XVER VDD VSS TPV TNV NB PB TH7 TH6 TH5 TH4 TH3 TH2 TH1 NC atilev_vernier
 
 * ---- ANALOG TO LOGIC ----

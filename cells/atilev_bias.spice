@@ -1,6 +1,6 @@
 * atilev_bias: cascode bias lines from the reference current IS
 
-.subckt atilev_bias VDD VSS IS EN NB NBC NC PB PC
+.subckt atilev_bias VDD VSS IS EN NB NBC NC PB PC NG
 
 * ---- ENABLE ----
 * small and slow: EN is a static pin
@@ -29,15 +29,20 @@ XNPC1 PC IS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4
 XDPC PC PC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- NB ----
-* Sooch stack fed by a PU copy, apart from the IS pin
+* a PU copy into the delay cells' unit, apart from the IS pin
 XPNB1 pnb PB VDD VDD sky130_fd_pr__pfet_01v8 w=5.2 l=13 ad=1.508 as=1.508 pd=10.98 ps=10.98
 XPNB2 NB PC pnb VDD sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.5 ad=1.508 as=1.508 pd=10.98 ps=10.98
-* NU: 16 um^2, VDS ~0.3 V like the mirrors it feeds
-XMN1 n1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC1 NB NC n1 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the delay cells' own unit as a diode: their starved sources copy it unit for unit
+XMN1 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- NG ----
+* a PU copy into the gate stages' unit, L = 2: their current must not move with VDS
+XPNG1 png PB VDD VDD sky130_fd_pr__pfet_01v8 w=5.2 l=13 ad=1.508 as=1.508 pd=10.98 ps=10.98
+XPNG2 NG PC png VDD sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.5 ad=1.508 as=1.508 pd=10.98 ps=10.98
+XMNG NG NG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- NBC ----
-* NB's leg again, for the comparators alone: their turn-on at CHG kicks this line, not NB
+* Sooch stack fed by a PU copy, for the comparators alone: their turn-on at CHG kicks this line
 XPNBC1 pnbc PB VDD VDD sky130_fd_pr__pfet_01v8 w=5.2 l=13 ad=1.508 as=1.508 pd=10.98 ps=10.98
 XPNBC2 NBC PC pnbc VDD sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.5 ad=1.508 as=1.508 pd=10.98 ps=10.98
 XMN2 n2 NBC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -56,12 +61,15 @@ XCPC VDD PC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58
 XCNC VSS NC VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2
 * every delay cell's start kicks NB through its gate-drain overlap
 XCNB VSS NB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2
+* the gate stages' start kicks NG the same way
+XCNG VSS NG VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * the comparators' turn-on at CHG kicks NBC through their units' channel charge
 XCNBC VSS NBC VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2
 
 * ---- POWER-DOWN ----
 XSIS IS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSNB NB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSNG NG ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSNBC NBC ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSNC NC ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSPB PB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -71,6 +79,7 @@ XSPC PC EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 * each line runs to the core, the time subtractor and the Vernier: ~500 um at ~0.08 fF/um
 CWNB NB VSS 40f $ * WIRE: line to every block, ~500 um
 CWNBC NBC VSS 12f $ * WIRE: line to the core's comparators, ~150 um
+CWNG NG VSS 8f $ * WIRE: line to the time subtractor, ~100 um
 CWNC NC VSS 40f $ * WIRE: line to every block, ~500 um
 CWPB PB VSS 40f $ * WIRE: line to every block, ~500 um
 CWPC PC VSS 40f $ * WIRE: line to every block, ~500 um

@@ -5,29 +5,30 @@
 CWTPV TPV VSS 3f $ * WIRE: from the time subtractor's pass gates, ~30 um
 CWTNV TNV VSS 3f $ * WIRE: the same, drawn alike
 * ---- SLOW LINE ----
-* tau_s = 2 tau_f: two stages a tap, every stage the same cell
-XS1 VDD VSS TPV s1 NB atilev_dcell lc=1.48
-XS2 VDD VSS s1 s2 NB atilev_dcell lc=1.48
-XS3 VDD VSS s2 s3 NB atilev_dcell lc=1.48
-XS4 VDD VSS s3 s4 NB atilev_dcell lc=1.48
-XS5 VDD VSS s4 s5 NB atilev_dcell lc=1.48
-XS6 VDD VSS s5 s6 NB atilev_dcell lc=1.48
-XS7 VDD VSS s6 s7 NB atilev_dcell lc=1.48
-XS8 VDD VSS s7 s8 NB atilev_dcell lc=1.48
-XS9 VDD VSS s8 s9 NB atilev_dcell lc=1.48
-XS10 VDD VSS s9 s10 NB atilev_dcell lc=1.48
-XS11 VDD VSS s10 s11 NB atilev_dcell lc=1.48
-XS12 VDD VSS s11 s12 NB atilev_dcell lc=1.48
-XS13 VDD VSS s12 s13 NB atilev_dcell lc=1.48
-XS14 VDD VSS s13 s14 NB atilev_dcell lc=1.48
+* tau_s = 2 tau_f: two stages a tap, every stage the same cell (2 Cu over 6 units of
+* w = 1.14, in NB's diode's width bin: tau_f = one LSB_t)
+XS1 VDD VSS TPV s1 NB VSS atilev_dcell mb=1 mk=1 mu=6 wu=1.14
+XS2 VDD VSS s1 s2 NB VSS atilev_dcell mb=1 mk=1 mu=6 wu=1.14
+XS3 VDD VSS s2 s3 NB VSS atilev_dcell mb=1 mk=1 mu=6 wu=1.14
+XS4 VDD VSS s3 s4 NB VSS atilev_dcell mb=1 mk=1 mu=6 wu=1.14
+XS5 VDD VSS s4 s5 NB VSS atilev_dcell mb=1 mk=1 mu=6 wu=1.14
+XS6 VDD VSS s5 s6 NB VSS atilev_dcell mb=1 mk=1 mu=6 wu=1.14
+XS7 VDD VSS s6 s7 NB VSS atilev_dcell mb=1 mk=1 mu=6 wu=1.14
+XS8 VDD VSS s7 s8 NB VSS atilev_dcell mb=1 mk=1 mu=6 wu=1.14
+XS9 VDD VSS s8 s9 NB VSS atilev_dcell mb=1 mk=1 mu=6 wu=1.14
+XS10 VDD VSS s9 s10 NB VSS atilev_dcell mb=1 mk=1 mu=6 wu=1.14
+XS11 VDD VSS s10 s11 NB VSS atilev_dcell mb=1 mk=1 mu=6 wu=1.14
+XS12 VDD VSS s11 s12 NB VSS atilev_dcell mb=1 mk=1 mu=6 wu=1.14
+XS13 VDD VSS s12 s13 NB VSS atilev_dcell mb=1 mk=1 mu=6 wu=1.14
+XS14 VDD VSS s13 s14 NB VSS atilev_dcell mb=1 mk=1 mu=6 wu=1.14
 * ---- FAST LINE ----
-XF1 VDD VSS TNV f1 NB atilev_dcell lc=1.48
-XF2 VDD VSS f1 f2 NB atilev_dcell lc=1.48
-XF3 VDD VSS f2 f3 NB atilev_dcell lc=1.48
-XF4 VDD VSS f3 f4 NB atilev_dcell lc=1.48
-XF5 VDD VSS f4 f5 NB atilev_dcell lc=1.48
-XF6 VDD VSS f5 f6 NB atilev_dcell lc=1.48
-XF7 VDD VSS f6 f7 NB atilev_dcell lc=1.48
+XF1 VDD VSS TNV f1 NB VSS atilev_dcell mb=1 mk=1 mu=6 wu=1.14
+XF2 VDD VSS f1 f2 NB VSS atilev_dcell mb=1 mk=1 mu=6 wu=1.14
+XF3 VDD VSS f2 f3 NB VSS atilev_dcell mb=1 mk=1 mu=6 wu=1.14
+XF4 VDD VSS f3 f4 NB VSS atilev_dcell mb=1 mk=1 mu=6 wu=1.14
+XF5 VDD VSS f4 f5 NB VSS atilev_dcell mb=1 mk=1 mu=6 wu=1.14
+XF6 VDD VSS f5 f6 NB VSS atilev_dcell mb=1 mk=1 mu=6 wu=1.14
+XF7 VDD VSS f6 f7 NB VSS atilev_dcell mb=1 mk=1 mu=6 wu=1.14
 * ---- STAGE WIRES ----
 CWS1 s1 VSS 1.5f $ * WIRE: next stage and a comparator input, ~15 um
 CWS2 s2 VSS 1.5f $ * WIRE: next stage and a comparator input, ~15 um

@@ -49,7 +49,7 @@ VSS        power ground
 VIN        in    0.3 to 0.9 V, driven through at most 10 kOhm with no capacitor added at the pin:
                  each sample reconnects the sampling capacitor from near VDD, and an added
                  capacitor shifts the sample
-VREF       in    1.1 V reference for both converters' comparators and the DTC's bank
+VREF       in    1.1 V reference for both converters' comparators, the DTC's bank and the gate's plate
 IS         in    1 uA reference current into the bias mirror
 CLK        in    1 MHz, 1 ns edges; a conversion runs while CLK is high
 RST        in    synchronous reset, sampled at CLK fall: code 32, sign 0, strobe 0
