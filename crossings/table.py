@@ -4,7 +4,8 @@ import re
 import sys
 
 COLUMNS = {
-    "bias": ["bias_compliance_v", "bias_ib", "bias_np_ratio", "bias_settle_pb_us", "bias_settle_nb_us"],
+    "bias": ["bias_compliance_v", "bias_ib", "bias_np_ratio", "bias_settle_pb_us", "bias_settle_nb_us",
+             "bias_settle_nbc_us", "bias_settle_ng_us"],
     "phase": ["t_no_rise_ns", "t_no_fall_ns", "chg_fall_after_clk_ns", "phase_energy_pj", "ens_low_ok"],
     "levels": ["level_err_c0_lsb", "level_err_c32_lsb", "level_err_c63_lsb", "lsb_t_ns", "comp_delay_ns"],
     "gate": ["gate_lo_lsb", "gate_hi_lsb", "gate_misreads", "sign_errors", "vernier_step_lsb", "lsb_t_ns"],

@@ -9,8 +9,8 @@ bench or run that covers it in this project now, or "not covered yet" with the r
 
 The review of the first cut (whole ADC at three corners, schematic) added DR-11 to DR-15; each
 was worked through the landed circuit and its run costs before the fix. The review of the drawn
-core (on CI's extracted netlist, with short runs on copies) added DR-16 to DR-25; DR-19 and DR-21
-to DR-25 belong to later work and stand open below.
+core (on CI's extracted netlist, with short runs on copies) added DR-16 to DR-25; DR-21 to DR-24
+belong to later work and stand open below. DR-26 came from a run at a crossing.
 
 Views: "schematic" is the hand-written transistor netlist with estimated wire loads; "extracted"
 is the drawn core's netlist with its capacitances, simulated with the rest as schematic.
@@ -213,8 +213,9 @@ is the drawn core's netlist with its capacitances, simulated with the rest as sc
      - The gate and Vernier delays do not track the charging current over temperature (+14% from
        0 to 100 C); g 0.995 to 1.477 at the crossings.
      - fails own rows at crossings
-     - Open: a bias line NT that copies the charging unit for the starved stages.
-     - not covered yet (the power and gate work that follows)
+     - The gate's two stages on a line of their own, NG, with a VREF plate step; the Vernier's
+       units copies of NB's L = 0.2 diode (DR-26).
+     - own rows gate_g_lo, gate_g_hi, vernier_threshold_error; the crossings (doc/crossings.rst)
    * - DR-20
      - Power 94% static: the comparators drew 14.6 uW always on.
      - thin margin on power; power_dc out of reach
@@ -252,5 +253,12 @@ is the drawn core's netlist with its capacitances, simulated with the rest as sc
      - The Vernier and gate rows are measured in their replica's LSB_t, 9-10% longer than the
        core's; in the core's unit the worst threshold error is 1.12 LSB_t at ss.
      - a row that cannot see its figure
-     - Open: measure in the core's LSB_t and size the cells to it.
-     - not covered yet
+     - The gate and Vernier benches take LSB_t from the extracted core (its ramp at code 32 with
+       the input held); the cells are sized to it.
+     - own rows gate_g_lo, gate_g_hi, vernier_threshold_error
+   * - DR-26
+     - Gate and Vernier delays followed VDD and temperature, not LSB_t: at ff, 1.89 V, 0 C the
+       ripple code held 2 LSB off.
+     - spec row missed
+     - Gate on line NG with a VREF plate step; Vernier units track VDD.
+     - rows ripple_ff_cold, step_*_ff_cold

@@ -13,7 +13,7 @@ supply ripple from switching logic nearby cancels between them.
 Atilev has no feedback amplifier and no self-biased block: its bias is a cascode mirror of the
 reference current IS, enabled from the EN pin. After EN rises the logic waits five clocks beyond
 its enable synchroniser, so the first conversion starts 7.5 to 8.5 us after EN, once the bias
-lines have settled (~5 us at the slow corner); the step bench (`benches/step.sp`) starts with EN
+lines have settled (5.4 to 5.7 us at the crossings); the step bench (`benches/step.sp`) starts with EN
 rising mid-run from a transient with the bias off and shows it at three corners (own rows
 startup_clocks and startup_wrong_moves).
 
@@ -47,7 +47,8 @@ verdicts. `make crossings` runs each block's shortest bench at the crossings out
                comparators on only while CHG, outputs blanked for their start-up) [drawn]
                  | CMP_V, CMP_D
                  v
-              atilev_tsub (arbiter -> SIGN_A; OR/NAND steering; 1.25 LSB_t gate -> GATE; TPV, TNV)
+              atilev_tsub (arbiter -> SIGN_A; OR/NAND steering; 1.25 LSB_t gate, two like stages
+                           and a VREF plate step -> GATE; TPV, TNV)
                  |
                  v
               atilev_vernier (7 fast + 7 slow current-starved cells, 7 time comparators -> THERM[7:1])
@@ -55,7 +56,7 @@ verdicts. `make crossings` runs each block's shortest bench at the crossings out
                  v
  CLK,RST,EN -> logic (rtl/atilev_logic.sv via d_cosim): enable wait, decoder, accumulator
                  | CODE[5:0], SIGN, STROBE pins; DB[5:0] back to the DTC; ENS to the phases
- atilev_phase: PH_S, PH_R, CHG from CLK      atilev_bias: NB, NBC, NC, PB, PC lines from IS (1 uA)
+ atilev_phase: PH_S, PH_R, CHG from CLK      atilev_bias: NB, NBC, NC, NG, PB, PC lines from IS (1 uA)
 ```
 
 Cells (one block a file, hand-written SPICE): `cells/atilev_bias.spice`, `atilev_phase`,
@@ -192,11 +193,12 @@ dnl_nominal), the logic's reset forgetting sign (logic_reset), one bank unit's b
 strapped to the neighbouring bit in the layout script (LVS), and the time subtractor's gate stage
 given the matched-delay stages' load (g ~2.3 LSB_t at tt; sndr).
 
-At the crossings outside CI (doc/crossings.rst) the bias and phases meet every own row, and the
-drawn core's levels meet +-0.15 LSB at four of the six; the two that pair the passives against the
-transistors miss (ss with MIM low +0.31, ff with MIM high -0.16). The gate and the Vernier miss
-theirs at slow-hot, fast-hot at 1.71 V and fast-cold at 1.89 V, as their steps follow temperature
-where the charging source does not (doc/notes/crossing-time-temperature.md). What is not met or not
+At the crossings outside CI (doc/crossings.rst: every crossing of tt, ss and ff with 1.71 and
+1.89 V and 0 and 100 C, and the passives against the transistors) the bias, phases, gate and
+Vernier meet every own row (g 1.209 to 1.268 LSB_t, the Vernier's worst threshold error 0.465
+LSB_t), and the drawn core's levels meet +-0.15 LSB at ten of the 14; the two that pair the
+passives against the transistors miss (ss with MIM low +0.31, ff with MIM high -0.16), and ff at
+1.71 V, 0 C (+0.160) and ss at 1.89 V, 100 C (-0.153). What is not met or not
 built is listed in `signoff/pending`, and CI prints it. The ramp's judged codes against their
 inputs are doc/ramp_codes.png (run I's codes, drawn by `tools/plot_ramp.py`).
 

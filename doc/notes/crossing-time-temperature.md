@@ -1,20 +1,54 @@
-# Crossings: the gate and the Vernier's steps move with temperature
+# Crossings: the gate and the Vernier's steps did not track LSB_t
 
-**Seen.** `make crossings` on commit e70e873 (schematic; gate and vernier benches; the table is in
-Atilev crossings): the gate's threshold g fell to 0.995 LSB_t at ss, 1.71 V, 100 C and 1.004 at
-ff, 1.71 V, 100 C (row gate_g_lo >= 1.05), and rose to 1.477 at ff, 1.89 V, 0 C (gate_g_hi <=
-1.45). The Vernier's worst threshold error reached 1.34, 0.58, 1.20 and 0.81 LSB_t at those
-three and at ss with MIM and resistors low (row <= 0.5). At sign-off's ss_1v71_0C and at ff,
-1.89 V, 100 C with MIM high, both blocks met their rows.
+## Seen
+- Whole ADC at ff, 1.89 V, 0 C (row ripple_ff_cold: the ripple deck at the ff corner with the
+  temperature set to 0 C; extracted core, commit 6160faf, `signoff sim signoff/atilev.toml ripple
+  --corner ff_1v89_100C --at temp=0`): after the move from 0.55 to 0.6 V the code held 30 over all
+  20 judged conversions, ideal 32, so max_error 2 LSB against 1. The step deck there settled in 7
+  clocks both ways (limit 8) with no idle strobe.
+- `make crossings` on commit e70e873 (schematic, gate and Vernier benches, LSB_t from a replica
+  ramp): g 0.995 LSB_t at ss, 1.71 V, 100 C and 1.477 at ff, 1.89 V, 0 C; the Vernier's worst
+  threshold error 1.34 LSB_t. The replica's LSB_t was 2.736 ns at ff, 1.89 V, 0 C where the drawn
+  core's own is 2.697 ns (input held two conversions) or 2.586 ns (levels bench, the input moving
+  a code a conversion), so in the core's unit g lay at 1.50 to 1.56, where a code 1.5 LSB below
+  the input holds: 2 LSB from ideal for an input just above a code edge met from below.
 
-**Cause.** Shown so far: at one process and supply the steps follow temperature (ss, 1.71 V: g
-1.30 at 0 C, 1.00 at 100 C; the Vernier's step 1.03 and 0.78 LSB_t). The delay cells' starved
-NMOS (L = 2 um, on NB) and the charging source (PMOS units, L = 13 um, on PB) that sets LSB_t
-do not keep their current ratio over temperature, and the bias keeps only its own units' ratio
-(bias_np_ratio 1.0016 to 1.0021 at every crossing). Sign-off's corners pair slow with cold and
-fast with hot, where process and temperature move g in opposite directions, so they hid it.
+## Cause
+The old delay cell discharged its MIM from VDD to the output inverter's trip through an L = 2
+NMOS on NB, which the bias mirrored from an L = 8 diode: delay = C (VDD - V_trip) / I. That scales
+with VDD and with the L = 2 to L = 8 current ratio over temperature, while LSB_t = C_T (VREF / 64) /
+I_PB follows neither. Sign-off's corners pair slow with cold and fast with hot, where the two
+drifts cancel. The gate alone sets where a held code may lie, so its g past 1.5 at this crossing
+is enough for the 2 LSB hold; the Vernier's long steps there added the under-count of the move.
 
-**Fix.** Not made: it lies in the time subtractor's and the Vernier's delay cells. The crossings
-stay open in signoff/pending with these figures. A delay cell whose starved source tracks the
-charging source over temperature (or a line of its own from the bias that does) is the likely
-mend; each crossing above is then its test.
+## Fix
+- Benches: the gate and Vernier decks take LSB_t from the drawn core itself (benches/core_lsbt.inc:
+  the extracted core at code 32 with the input held, the ramp's time over 64 LSB), not a replica.
+- Gate: two like stages on a line of their own, NG (an L = 2 diode fed by a PU copy through the PC
+  cascode, so the stages' L = 2 units see the same VDS ratio at every supply). TN's stage has a
+  plate of mk Cu that an inverter on VREF drops when TN rises, so it fires
+  g = mk Cu VREF / (mu I_NG) earlier: a unit MIM's charge at VREF over a PU-mirrored current, as
+  LSB_t is. The stages' own delays cancel between them.
+- Vernier: its slow cells are two fast cells, so the step is one cell's absolute delay and cannot
+  cancel. The starved units are copies (L = 0.2) of NB's diode, whose current rises with VDD
+  through channel-length modulation as the swing does, and the output inverter's NMOS is wide, so
+  that its trip rises at slow transistors.
+
+## Attempts on the Vernier's step
+Scratch runs of the Vernier with the bias, `signoff sim` at the 12 crossings and tt, the step as
+the slope of threshold k against k, in the core's DC LSB_t at each corner:
+1. The cells on a supply from VREF: the output inverters ran subthreshold at ss, 0 C.
+2. An auto-zeroed cell that counts a charge step: its zero level and start charge did not settle
+   within a conversion; dropped.
+3. Units of NB's own (L = 0.25, then 0.2) and the output inverter's sizes. The spread of the step
+   over the 13 corners:
+
+   | units | output PMOS | output NMOS | step, lowest to highest | spread |
+   | --- | --- | --- | --- | --- |
+   | L = 0.25 | lvt 0.42/0.35 | 0.42/0.35 | 0.885 to 1.199 | +-15.1% |
+   | L = 0.25 | lvt 0.84/0.35 | 0.42/0.15 | 0.812 to 1.019 | +-11.3% |
+   | L = 0.2 | lvt 0.84/0.35 | 1.5/0.35 | 1.187 to 1.320 | +-5.3% |
+   | L = 0.2, W 1.22 | lvt 0.84/0.35 | 1.5/0.35 | 0.960 to 1.043 | +-4.1% |
+
+   The lvt output PMOS leaked 11.8 uA over the 21 cells at ff, 1.89 V, 100 C (idle supply current
+   of the Vernier; 0.38 uA with a regular PMOS, the time comparators' own).
