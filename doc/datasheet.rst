@@ -63,8 +63,8 @@ Operating conditions
 --------------------
 
 Corners signed off: tt 1.8 V 27 C; ss 1.71 V 0 C with MIM and resistors high; ff 1.89 V 100 C
-with MIM and resistors low. Outside CI, each block's shortest bench ran at the other crossings of
-the ranges (doc/crossings.rst). Input: slowly moving (a code moves by at most 7 a clock).
+with MIM and resistors low; the step and ripple benches also at ff 1.89 V 0 C. Outside CI, each
+block's shortest bench ran at the other crossings of the ranges (doc/crossings.rst). Input: slowly moving (a code moves by at most 7 a clock).
 
 Results
 -------
@@ -102,8 +102,8 @@ logic routed, setup / hold slack >= 0 ns        21.8 ns / 0.26 ns               
 ================================ ============== ================================= =========================
 
 The integral error of the 64 levels at the extracted core's corners is the levels row's: within
-0.04 LSB at codes 0, 32 and 63; at the crossings (doc/crossings.rst) within 0.15 LSB at four of
-six, +0.31 LSB at ss with the MIM low.
+0.04 LSB at codes 0, 32 and 63; at the crossings (doc/crossings.rst) within 0.15 LSB at ten of
+14, +0.31 LSB at ss with the MIM low.
 
 Every row of the specification, with its status and each corner's figure, is in the README's
 results table; what is unmet is in ``signoff/pending``.

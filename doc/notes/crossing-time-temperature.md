@@ -35,20 +35,33 @@ is enough for the 2 LSB hold; the Vernier's long steps there added the under-cou
   that its trip rises at slow transistors.
 
 ## Attempts on the Vernier's step
-Scratch runs of the Vernier with the bias, `signoff sim` at the 12 crossings and tt, the step as
-the slope of threshold k against k, in the core's DC LSB_t at each corner:
+Scratch runs of the Vernier with the bias (`signoff sim` at 12 crossings and tt, schematic), the
+step as the slope of threshold k against k, in the core's LSB_t at each corner (the extracted core
+with the input held):
 1. The cells on a supply from VREF: the output inverters ran subthreshold at ss, 0 C.
 2. An auto-zeroed cell that counts a charge step: its zero level and start charge did not settle
    within a conversion; dropped.
-3. Units of NB's own (L = 0.25, then 0.2) and the output inverter's sizes. The spread of the step
-   over the 13 corners:
+3. Units of NB's own and the output inverter's sizes. The step over the 13 corners, and the
+   Vernier's idle supply current at ff, 1.89 V, 100 C (0.38 uA of it the time comparators'):
 
-   | units | output PMOS | output NMOS | step, lowest to highest | spread |
-   | --- | --- | --- | --- | --- |
-   | L = 0.25 | lvt 0.42/0.35 | 0.42/0.35 | 0.885 to 1.199 | +-15.1% |
-   | L = 0.25 | lvt 0.84/0.35 | 0.42/0.15 | 0.812 to 1.019 | +-11.3% |
-   | L = 0.2 | lvt 0.84/0.35 | 1.5/0.35 | 1.187 to 1.320 | +-5.3% |
-   | L = 0.2, W 1.22 | lvt 0.84/0.35 | 1.5/0.35 | 0.960 to 1.043 | +-4.1% |
+   | units on NB | output PMOS | output NMOS | step, lowest to highest | spread | idle, ff hot |
+   | --- | --- | --- | --- | --- | --- |
+   | 5, L = 0.25 | lvt 0.42/0.35 | 0.42/0.35 | 0.885 to 1.199 | +-15.1% | not read |
+   | 5, L = 0.25 | lvt 0.84/0.35 | 0.42/0.15 | 0.812 to 1.019 | +-11.3% | not read |
+   | 5, L = 0.2 | lvt 0.84/0.35 | 1.5/0.35 | 1.187 to 1.320 | +-5.3% | not read |
+   | 5 of W 1.22, L = 0.2 | lvt 0.84/0.35 | 1.5/0.35 | 0.960 to 1.043 | +-4.1% | 11.8 uA |
+   | 6, L = 0.2 | regular 0.84/0.35 | 1.5/0.35 | 1.287 to 1.523 | +-8.4% | 0.38 uA |
+   | 6 of W 1.14, L = 0.2 | lvt 0.84/0.5 | 1.5/0.35 | 0.953 to 1.030 | +-3.9% | 2.3 uA |
 
-   The lvt output PMOS leaked 11.8 uA over the 21 cells at ff, 1.89 V, 100 C (idle supply current
-   of the Vernier; 0.38 uA with a regular PMOS, the time comparators' own).
+   The last row is the cell now. With a regular output PMOS the step runs long when cold at every
+   NMOS width tried (0.42 to 3 um), with lvt at L = 0.35 it leaks; at L = 0.5 the cells' share of
+   the idle current is about six times smaller. Unit widths stay in the model bin of NB's diode
+   (W 1 to 1.26 um at L = 0.2): with a regular output PMOS, units of W 1.63 gave +-9.0% where
+   units of W 1.22 gave +-5.9%.
+
+## Result
+`make crossings` on 44361ee (doc/crossings.rst, schematic with the core's LSB_t from its
+extraction): g 1.209 to 1.268 LSB_t and the Vernier's worst threshold error 0.465 LSB_t (ss,
+1.71 V, 0 C, MIM low) over the 14 crossings. The ripple deck at ff, 1.89 V, 0 C on 44361ee
+(extracted core): max_error 1 LSB (code 31 for the ideal 32), no strobe; the step deck 6 clocks
+both ways, no idle strobe. The gate stages' bias line NG adds ~1 uA of static current.
