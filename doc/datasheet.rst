@@ -71,34 +71,35 @@ Results
 
 The runs:
 
-- (I) the local ``.ci/run`` of commit 5c4bfeb (clean clone, empty HOME, the lock beside it),
-  2026-12-21, 69.6 minutes on 8 cores; the drawn core's configuration SIGNOFF PASS, the whole
-  ADC's SIGNOFF OPEN with the power row open (doc/run_times.rst).
-- (L) the local ``.ci/run`` of commit aab6f0d (clean clone, empty HOME), 2026-12-22, 71.6 minutes
-  on 8 cores: the same verdicts and every figure of run I again, but for the gate window, now run
-  one code a piece (lo at ff 1.25 where run I had 1.15: one decision at the gate's threshold).
-- SNDR and every other figure below come from run I, the gate window from run L.
+- (M) the local ``.ci/run`` of commit 8ec7863 (clean clone, empty HOME, the lock beside it),
+  2026-12-23, 40.5 minutes on 8 cores: the drawn core's configuration SIGNOFF PASS; the whole
+  ADC's failed on the SNDR at ss and the gate fault aimed at it, both since listed as open
+  (``signoff/pending``), with the power row.
+- (N) the local ``.ci/run`` of commit 787a5f4, the same circuits and benches: 38.4 minutes on 8
+  cores, every figure equal to run M's; the drawn core SIGNOFF PASS, the whole ADC SIGNOFF OPEN
+  with the power row, the SNDR at ss and the gate fault open.
+- Every figure below comes from run M.
 
 ================================ ============== ================================= =========================
 figure                           limit          min / typ (tt) / max over corners view, run
 ================================ ============== ================================= =========================
-ramp error once tracked          <= 1 LSB       tt 1                              extracted, I
-missing codes on the ramp        0              tt 0                              extracted, I
-step 0.4 -> 0.8 V settling       <= 8 clocks    6 / 6 / 6                         extracted, I
-step 0.8 -> 0.4 V settling       <= 8 clocks    6 / 6 / 6                         extracted, I
-strobes while idle (step)        0              0 / 0 / 0                         extracted, I
-ripple error, 30 mVpp 100 kHz    <= 1 LSB       1 / 1 / 1                         extracted, I
-start-up, EN to within 1 LSB     <= 18 clocks   10 / 10 / 10                      extracted, I
-offset, mean -/+ 3 sigma         +-2 LSB        -1.41 / +1.47                     extracted, I (30 samples)
-DNL, 20 samples ss and ff        <= 0.5 LSB     0.08 .. 0.13                      extracted, I
-levels at codes 0 / 32 / 63      +-0.15 LSB     -0.02 .. +0.04 over the corners   extracted, I
-comparators' delay skew          <= 0.1 LSB_t   0.034 / 0.034 / 0.052             extracted, I
-gate window (GATE opens)         1.0 to 1.5 LSB 1.25 .. 1.45                      extracted, L
-last Vernier decision (ss)       <= 470 ns      466.9 ns                          extracted, I
-analog power, 20 kHz -1 dBFS     (50 uW total)  tt 39.3 uW                        extracted, I
-SNDR, 20 kHz -1 dBFS             >= 32 dB       33.1 (ff) / 34.3 / 34.6 (ss)      model, I
-model against transistors, ramp  <= 0.5 LSB     tt 0.000                          model and extracted, I
-logic routed, setup / hold slack >= 0 ns        21.8 ns / 0.26 ns                 routed, I
+ramp error once tracked          <= 1 LSB       tt 1                              extracted, M
+missing codes on the ramp        0              tt 0                              extracted, M
+step 0.4 -> 0.8 V settling       <= 8 clocks    6 / 6 / 6; ff 0 C 6               extracted, M
+step 0.8 -> 0.4 V settling       <= 8 clocks    6 / 6 / 6; ff 0 C 6               extracted, M
+strobes while idle (step)        0              0 / 0 / 0; ff 0 C 0               extracted, M
+ripple error, 30 mVpp 100 kHz    <= 1 LSB       1 / 1 / 1; ff 0 C 1               extracted, M
+start-up, EN to within 1 LSB     <= 18 clocks   10 / 10 / 10                      extracted, M
+offset, mean -/+ 3 sigma         +-2 LSB        -1.54 / +1.41                     extracted, M (30 samples)
+DNL, 20 samples ss and ff        <= 0.5 LSB     0.08 .. 0.13                      extracted, M
+levels at codes 0 / 32 / 63      +-0.15 LSB     -0.02 .. +0.04 over the corners   extracted, M
+comparators' delay skew          <= 0.1 LSB_t   0.035 / 0.035 / 0.053             extracted, M
+gate window (GATE opens)         1.0 to 1.5 LSB 1.15 .. 1.35                      extracted, M
+last Vernier decision (ss)       <= 470 ns      464.0 ns                          extracted, M
+analog power, 20 kHz -1 dBFS     (50 uW total)  tt 43.4 uW                        extracted, M
+SNDR, 20 kHz -1 dBFS             >= 32 dB       30.7 (ss) / 33.8 / 34.2 (ff)      model, M (open at ss)
+model against transistors, ramp  <= 0.5 LSB     tt 0.000                          model and extracted, M
+logic routed, setup / hold slack >= 0 ns        21.8 ns / 0.26 ns                 routed, M
 ================================ ============== ================================= =========================
 
 The integral error of the 64 levels at the extracted core's corners is the levels row's: within

@@ -38,68 +38,75 @@ How the long benches run
 The last CI run
 ---------------
 
-Run L: the local ``.ci/run`` of commit aab6f0d (clean clone, empty HOME, the lock beside it),
-2026-12-22, on this 8-core machine with nothing else running: **4295 s (71.6 minutes)**; ``time``
-gave real 71m34s, **user 546.3 minutes**, sys 2.6 minutes. The drawn core's configuration ended
-SIGNOFF PASS, the whole ADC's SIGNOFF OPEN (the power row). Its log's run-time lines, with each
-bench's start and end in minutes from the start of CI (from its run folders' file times), and
-run I's (commit 5c4bfeb, 2026-12-21: 69.6 minutes, user 459.6) beside them:
+Run M: the local ``.ci/run`` of commit 8ec7863 (clean clone, empty HOME, the lock beside it),
+2026-12-23, on this 8-core machine with nothing else running: **2430 s (40.5 minutes)**; ``time``
+gave real 40m30s, **user 308.8 minutes**, sys 1.2 minutes. The drawn core's configuration ended
+SIGNOFF PASS, the whole ADC's SIGNOFF FAIL on the SNDR at ss and the gate fault aimed at it (both
+since listed in signoff/pending; run N below). Its log's run-time lines, with each bench's start
+and end in minutes from the start of CI (from its run folders' file times), and run L's (commit
+aab6f0d, 2026-12-22: 71.6 minutes, user 546.3) beside them:
 
 ============================== ====== ========== ================== ============== ===============
-bench                          runs   wall       summed run time    from, to       run I: summed,
+bench                          runs   wall       summed run time    from, to       run L: summed,
                                                                                    from, to
 ============================== ====== ========== ================== ============== ===============
-atilev_core.toml: levels       3      13.4 min   20.6 min           1.1 to 14.5    17.8
-atilev_core.toml: skew         3      16.2 min   24.2 min           8.6 to 24.8    22.7
-ramp (five pieces, and the     1      53.9 min   277.0 min          0.7 to 54.6    235.1, 0.6-44.7
+atilev_core.toml: levels       3      5.4 min    8.6 min            0.5 to 5.9     20.6, 1.1-14.5
+atilev_core.toml: skew         3      7.2 min    11.0 min           3.9 to 11.1    24.2, 8.6-24.8
+ramp (five pieces, and the     1      27.9 min   153.3 min          0.4 to 28.3    277.0, 0.7-54.6
 model's blocks at tt)
-step (with the start-up rows)  3      49.0 min   141.0 min          0.7 to 49.7    120.6, 0.6-42.3
-ripple                         3      27.6 min   80.4 min           0.7 to 28.3    73.6, 0.6-25.9
-power (three pieces)           1      38.7 min   89.5 min           28.6 to 67.3   61.1, 26.1-52.6
-offset                         30     8.6 min    39.9 min           0.7 to 9.3     36.3, 0.6-8.8
-dnl                            41     41.6 min   114.8 min          9.0 to 50.6    101.0, 8.1-42.1
-dnl_sweep                      1      16.3 min   16.2 min           47.7 to 64.0   9.5, 40.3-49.9
-model (three corners)          3      13.2 min   93.8 min           28.6 to 41.8   64.6, 26.2-35.6
-late (ss)                      1      15.3 min   15.1 min           32.3 to 47.7   11.3, 28.5-39.9
-flow                           1      12.5 min   not printed        32.1 to 44.6   28.1-37.5
-gatewin (three pieces a        3      25.2 min   196.8 min          41.8 to 67.0   87.1, 35.6-66.0
-corner, reltol 1e-4)                                                               (one deck)
-gate                           3      12.2 min   15.6 min           32.4 to 44.6   11.3, 28.7-37.0
-vernier                        3      10.6 min   24.1 min           39.9 to 50.5   16.7, 34.2-41.6
-bias                           3      1.0 min    1.1 min            32.1 to 33.1   0.8
-phase                          3      2.3 min    2.2 min            45.3 to 47.6   1.6
-logic (Icarus)                 1      0.0 min    not printed        32.1           28.1
+step (with the start-up rows;  4      36.3 min   93.6 min           0.4 to 36.7    141.0, 0.7-49.7
+ff at 0 C added)                                                                   (3 runs)
+ripple (ff at 0 C added)       4      29.2 min   59.1 min           0.4 to 29.6    80.4, 0.7-28.3
+                                                                                   (3 runs)
+power (three pieces)           1      22.9 min   51.1 min           13.0 to 35.9   89.5, 28.6-67.3
+offset                         30     3.7 min    17.3 min           0.4 to 4.1     39.9, 0.7-9.3
+dnl                            41     25.5 min   45.1 min           4.1 to 29.6    114.8, 9.0-50.6
+dnl_sweep                      1      7.5 min    7.5 min            28.6 to 36.1   16.2, 47.7-64.0
+model (three corners)          3      11.8 min   71.6 min           13.0 to 24.9   93.8, 28.6-41.8
+late (ss)                      1      6.6 min    6.5 min            15.9 to 22.5   15.1, 32.3-47.7
+flow                           1      5.1 min    not printed        13.4 to 18.5   32.1-44.6
+gatewin (three pieces a        3      11.5 min   99.3 min           25.1 to 36.6   196.8, 41.8-67.0
+corner, reltol 1e-4)
+gate (LSB_t from the core)     3      12.7 min   20.0 min           18.5 to 31.2   15.6, 32.4-44.6
+vernier (LSB_t from the core)  3      10.5 min   30.2 min           24.8 to 35.2   24.1, 39.9-50.5
+bias                           3      0.4 min    0.5 min            15.1 to 15.6   1.1
+phase                          3      0.6 min    0.8 min            27.9 to 28.6   2.2
+logic (Icarus)                 1      0.0 min    not printed        13.4           32.1
 ============================== ====== ========== ================== ============== ===============
 
-The faults check ran from 67.3 to 71.6 minutes (the whole ADC's three; 258 s) and took 14 s for
-the drawn core's layout fault. The flow and the logic bench print no analysis time (OpenROAD and
-Icarus).
+The faults check ran from 36.7 to 40.5 minutes (226 s) and took 6 s for the drawn core's layout
+fault. The flow and the logic bench print no analysis time (OpenROAD and Icarus).
 
-What changed from run I: only the gate window, run as three pieces a corner (one code a piece,
-each with its own two warm-up conversions: 66 conversions a corner against 62), so that it would
-end with the other benches. It did not: every bench that ran before it was already 7 to 17%
-slower than in run I over the same first 40 minutes, where the two runs held the same decks
-(levels +16%, skew +7%, offset +10%, dnl +14%, step +17%), so the rows before it reached the
-gate window at 41.8 minutes, not 35.6; its nine pieces then shared the cores with the power
-bench's three and the dnl sweep to the end (power 38.7 minutes of wall against 26.4). Run L ended
-2 minutes later than run I with 87 minutes more user CPU: the machine's own speed moved between
-the two days by about as much as the change could gain, and the nine pieces at once added
-contention at the end. Its figures are run I's but for the gate window's lo at ff (README, run L).
+What changed from run L: the step and ripple decks run a fourth time (ff at 0 C), the gate and
+Vernier decks first run the extracted core for its LSB_t (also inside the model bench), and the
+bias has one more line. Run M still took 31 minutes less wall and 238 minutes less user CPU than
+run L: every bench that holds the same deck in both ran faster, by about half (offset 17.3
+against 39.9 minutes of summed run time, levels 8.6 against 20.6, dnl 45.1 against 114.8). The
+machine's speed moved between the two days by far more than the change costs, so these two runs
+compare the machine, not the commits.
+
+Run N: the local ``.ci/run`` of commit 787a5f4 (the same circuits and benches as run M, with the
+SNDR at ss and the gate fault listed in signoff/pending): **2303 s (38.4 minutes)**,
+user 282.9 minutes, every figure equal to run M's, both verdicts as listed (SIGNOFF PASS, SIGNOFF
+OPEN). A model run at tt for the demo's parameters (``make demo_params``) shared the machine for
+its first ~18 minutes. Its benches' wall times: ramp 26.7 min, step 34.2, ripple 27.9, dnl 25.1,
+power 21.2, model 11.1, gate 11.8, gatewin 10.7, vernier 10.0.
 
 A machine with 2 cores: the clean clone of f45f6d1 pinned to two cores took 70 minutes (136
-minutes of user CPU) on the machine where the 41.5 minutes were measured. Since f45f6d1 this work
-added, at one core's speed alone here, about 6 minutes for the skew runs, 5 for levels at reltol =
-1e-4, 4 for the late run, 16 for the gate window's reltol (its 46% on ~12 minutes a corner), ~2
-for the gate window's four more conversions a corner and ~4 for the 3% dearer step (the redrawn
-core against f45f6d1's, side by side, doc/notes/adc-sim-cost.md): ~37 minutes, ~28 on that
-machine (run K's ratio of 1.34, below), ~14 minutes of wall on two cores, so **~84 minutes**
-estimated, under the ~100 that the review allowed. Not measured: no run here was pinned to two
-cores.
+minutes of user CPU) on the machine where the 41.5 minutes were measured, where that commit took
+411.6 minutes of user CPU on 8 cores here (run K). Scaled by those two ratios, run M's 308.8
+minutes of user CPU would be ~102 minutes of CPU and ~53 minutes of wall on two cores there. This
+machine's speed moved between days (run L: 546.3 minutes of user CPU for less work), so that is an
+estimate only, under the ~100 minutes that the review allowed. Not measured: no run here was
+pinned to two cores.
 
 Against the goal of 45 minutes
 ------------------------------
 
-Not met. Run K measured this machine against the one where the goal's 41.5 minutes were taken:
+Run M took 40.5 minutes here on 2026-12-23, under 45, on a day when this machine ran the same
+decks about twice as fast as on 2026-12-22 (above); no run on the same day compares it with an
+earlier commit, so whether the goal holds on the goal's machine is not known. Run K measured this
+machine, on 2026-12-22, against the one where the goal's 41.5 minutes were taken:
 the local ``.ci/run`` of f45f6d1 itself (clean clone, empty HOME, 2026-12-22) took **3340 s (55.7
 minutes)**, user 411.6 minutes, here, against 41.5 minutes and 282 minutes of user CPU there: this
 machine takes 1.34 times the wall time on the same work. Its benches' wall times: ramp 46.0 min,

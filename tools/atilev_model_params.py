@@ -43,7 +43,7 @@ MISMATCH_SEED = 20261
 # MC_MM_SWITCH: the seed goes before the header, the switch after it
 SEED_LINE = f".option seed={MISMATCH_SEED}"
 SWITCH_LINE = ".param MC_MM_SWITCH=1"
-# the time decks' LSB_t, which they set from their own replica
+# the time decks' LSB_t, which they measure on the extracted core's own ramp
 TIME_LSBT = {"lsbt": "3.4n"}
 # supply offset of the model_vdd decks, V
 DVDD = 0.03
@@ -260,7 +260,7 @@ def core_parameters(core, top, vdd_sens):
 
 
 def time_parameters(gate, vern, lsbt_ns):
-    """The time blocks' figures, each taken from its own replica's LSB_t into lsbt_ns."""
+    """The time blocks' figures, each taken in its deck's LSB_t (the extracted core's) into lsbt_ns."""
     kg = gate["lsb_t_ns"] / lsbt_ns
     kv = vern["lsb_t_ns"] / lsbt_ns
     return {"g_pos_lsbt": gate["gate_pos_lsb"] * kg,
@@ -454,7 +454,8 @@ def compute(base, jobs):
         "  codes 0 and 63 equal V(c) + level_err(c) * LSB from model_core.sp; code 32 misses its",
         "  own by {fit:+.3f} LSB",
         "g_pos, g_neg, vernier_thr, vernier_offset: the nominal time blocks (gate.sp, vernier.sp),",
-        "  from their replica's LSB_t ({lg:.4f}, {lv:.4f} ns) into this file's ({lc:.4f} ns);",
+        "  from their decks' LSB_t, the extracted core's own ({lg:.4f}, {lv:.4f} ns),",
+        "  into this file's ({lc:.4f} ns);",
         "  vernier_offset is the time subtractor's residue error at 3 LSB_t",
         "noise_sigma_ns: ESTIMATE from .noise (model_noise.sp), nominal: "
         f"{noise['sigma_v'] * 1e6:.2f} uV input-referred",

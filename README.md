@@ -118,9 +118,9 @@ resolves ~0.2 ns (doc/notes/core-comp-matched-pair.md). So:
 - the two sign-off runs share the cores: the drawn core's configuration a quarter, the whole
   ADC's one and a half slots a core (`tools/signoff_all.sh`).
 
-doc/run_times.rst gives the benches' wall and summed run times of the last local CI run (72 minutes
-on 8 cores in run L, not the 45 minutes that the review set, and why, with this machine against
-the one where that figure was measured and an estimate for 2 cores); every CI log ends with its own.
+doc/run_times.rst gives the benches' wall and summed run times of the last local CI runs (40.5
+minutes on 8 cores in run M, against the 45 minutes that the review set, with this machine's
+earlier runs and an estimate for 2 cores); every CI log ends with its own.
 
 ## Results
 
@@ -145,53 +145,68 @@ core's configuration):
   again, but for the gate window, now run one code a piece: lo at ff 1.25 where run I had 1.15
   (one decision at code 32, 1.2 LSB below its level, residue 3.235 ns against 3.242 in run I,
   the gate's race between them). Its log ends with the same two verdicts as run I's.
+- (M) the local `.ci/run` of commit 8ec7863 (clean clone, empty HOME, the lock beside it;
+  2026-12-23, 40.5 minutes on 8 cores, 308.8 minutes of user CPU): the gate and the Vernier on
+  their new cells and bias line NG, every figure below marked M. Its log ended SIGNOFF PASS for
+  the drawn core and SIGNOFF FAIL for the whole ADC on sndr at ss and the gate fault aimed at it,
+  both since listed in signoff/pending.
+- (N) the local `.ci/run` of commit 787a5f4 (the same circuits and benches as M, with those two
+  items listed; clean clone, empty HOME, the lock beside it; 2026-12-23): 38.4 minutes on 8 cores,
+  282.9 minutes of user CPU (a model run at tt for the demo's parameters shared the machine for
+  its first ~18 minutes), every figure equal to run M's. Its log ends with:
+
+      signoff run signoff/atilev_core.toml: SIGNOFF PASS atilev_core: 6 passed; not applicable: lef, rebuilt, goals
+      signoff run signoff/atilev.toml: SIGNOFF OPEN atilev (not signed off): 1 passed; open: spec, faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 - (J) `signoff sim` runs while designing, on the extracted core of commits 3247df1 and 0cf5919:
-  the crossings (doc/crossings.rst), the offset's variance device by device
-  (doc/notes/core-comp-offset-sensitivity.md).
+  the offset's variance device by device (doc/notes/core-comp-offset-sensitivity.md); and
+  `make crossings` on the working tree of 44361ee (doc/crossings.rst).
 - (B) the local `.ci/run` of commit b2a8ae1 with `reltol=1e-4` added, stopped after 46 minutes, and
   (C) `signoff sim` runs while designing, both on the core's schematic, for figures quoted as
   references (doc/notes/adc-sim-tolerance.md).
 
 | row | figure | limit | result | view, run | status |
 | --- | --- | --- | --- | --- | --- |
-| ramp_error | worst \|code - ideal\| once tracked, 0.3 to 0.9 V over 128 us (five pieces) | <= 1 LSB | tt: 1 (138 judged conversions) | extracted, I | met |
-| ramp_missing | codes never seen on the ramp's conversions | 0 | tt: 0 | extracted, I | met |
-| step_up | clocks to settle within 1 LSB, 0.4 to 0.8 V | <= 8 | tt 6, ss 6, ff 6 | extracted, I | met |
-| step_down | the same, 0.8 to 0.4 V | <= 8 | tt 6, ss 6, ff 6 | extracted, I | met |
-| step_idle | strobes while the input is within 1 LSB of the code | 0 | tt 0, ss 0, ff 0 | extracted, I | met |
-| ripple | worst \|code - ideal\|, mid-scale reached by tracking, 30 mVpp at 100 kHz on VDD | <= 1 LSB | tt 1, ss 1, ff 1 | extracted, I | met |
-| ripple_strobes (own) | strobes over the same two ripple periods | 0 | tt 0, ss 0, ff 0 | extracted, I | met |
-| offset | VTC against DTC at mid-scale, 30 mismatch samples, untrimmed | mean +- 3 sigma within +-2 LSB | tt: -1.41 / +1.47 (sigma 0.48) | extracted, I | met, within this project's +-1.6 |
-| dnl | worst \|DNL\| of the 64 DTC start levels (from the bit weights), 20 samples a corner | <= 0.5 LSB | ss 0.077 to 0.108, ff 0.097 to 0.130 | extracted, I | met |
-| dnl_nominal (own) | the same from the bit weights, no mismatch; the bank fault's target | <= 0.5 LSB | tt 0.099 | extracted, I | met |
-| dnl_superposition (own) | DNL from the bit weights against the DNL measured, no mismatch | <= 0.05 LSB | tt 0.018 | extracted, I | met |
-| power | VDD + VREF + IS power, 20 kHz sine at -1 dBFS, with the logic | <= 50 uW | tt: 39.3 uW without the logic (42.3 before the comparators slept) | extracted, I | pending: the logic's share is not measured |
-| power_dc (stretch) | DC-input power over the sine's | <= 0.5 | tt: 0.94 without the logic | extracted, I | printed only; not measured with the logic |
-| startup_clocks (own) | clocks from EN (bias off before) until within 1 LSB, input 0.4 V, in the step bench's run | <= 18 | tt 10, ss 10, ff 10 | extracted, I | met |
-| startup_wrong_moves (own) | conversions moving away from the input from EN to the step | 0 | tt 0, ss 0, ff 0 | extracted, I | met |
-| late_decision (own) | the Vernier's last decision after CLK rise, VIN 0.3 V, the code coming down from reset | <= 470 ns | ss 466.9 (judged at ss only) | extracted, I | met |
-| gate_window_lo (own) | lowest input offset from V(code) where GATE opens | >= 1.0 LSB | tt 1.25, ss 1.35, ff 1.25 | extracted, L (one code a piece, at reltol = 1e-4) | met |
-| gate_window_hi (own) | highest such offset | <= 1.5 LSB | tt 1.35, ss 1.45, ff 1.35 | extracted, L | met |
-| gate_window_monotonic (own) | sweeps where GATE closes again | 0 | tt 0, ss 0, ff 0 | extracted, L | met |
-| gate_g_lo, gate_g_hi (own) | the time subtractor's gate g, both signs | 1.05 to 1.45 LSB_t | tt 1.267 / 1.296, ss 1.303 / 1.341, ff 1.199 / 1.233 | schematic (time blocks), I | met |
-| vernier_threshold_error (own) | worst \|threshold k - k\| of the Vernier | <= 0.5 LSB_t | tt 0.088, ss 0.367, ff 0.248 | schematic, I | met |
-| bias_compliance, bias_source_current, bias_np_ratio, bias_settle (own) | the bias lines (NBC, the comparators' own, counted in bias_settle), loaded with every block's gates | >= 1.12 V; 2.85 to 3.6 uA; 0.97 to 1.03; <= 7 us | tt 1.445 V, 3.038 uA, 1.0019, 5.15 us; ss 1.375, 3.012, 1.0020, 5.19; ff 1.511, 3.058, 1.0016, 5.18 | schematic, I | met |
-| phase_t_no_rise, phase_t_no_fall, phase_chg_hold, phase_ens_low (own) | the phases' non-overlap, CHG after CLK, ENS low | 2 to 5 ns; 2 to 5 ns; >= 5 ns; held | tt 3.22, 3.08, 11.0 ns; ss 4.30, 4.11, 14.2; ff 2.78, 2.63, 9.6; held at each | schematic, I | met |
-| logic_reset | logic outputs unknown after reset (Icarus) | 0 | 0 | RTL, I | met |
-| levels_c0, levels_c32, levels_c63 (drawn core, own) | balance levels against their bin centres | within +-0.15 LSB | tt -0.02 / +0.02 / -0.02, ss -0.01 / +0.02 / +0.02, ff +0.00 / +0.04 / -0.01 | extracted, I | met |
-| comp_skew (drawn core, own) | worst difference of the two comparators' delays from their ramp's VREF crossing, input 1 LSB above and below the levels of codes 1, 32, 62 | <= 0.1 LSB_t | tt 0.034, ss 0.052, ff 0.040 | extracted, I | met |
-| drc, lvs, pex (drawn core) | both decks, netgen, Magic "c" | clean, match | clean, matched | extracted, I | met |
-| sndr | model SNDR, 20 kHz at -1 dBFS, the corner's block parameters (one mismatch sample of the core) | >= 32 dB | tt 34.27, ss 34.56, ff 33.07 | model, I | met |
-| sndr_stretch (stretch) | the same | >= 34 dB | ff 33.07 | model, I | printed only; misses at ff |
-| sndr split (printed) | quantisation alone / mismatch alone / noise alone / ripple alone | - | 34.34 at every corner / tt 34.28, ss 32.89, ff 33.10 / 34.34 / tt 34.34, ss 34.25, ff 34.34 | model, I | printed |
-| agreement | mean \|model code - transistor code\| over the ramp's judged conversions, typical parameters | <= 0.5 LSB | tt 0.000 (138 conversions; the review finds this row blind to a 0.5 LSB shift, DR-23) | model and extracted, I | met |
-| logic_bench | failures of the self-checking bench around the model (Icarus, seeded) | 0 | 0 (2197 conversions, 976 strobes, 1036 idle checks, 17 resets, 8 enable waits) | RTL and model, I | met |
-| flow_route, flow_setup, flow_hold | the logic through the stock OpenROAD flow, slow and fast with a 5% derate | 0, >= 0 ns, >= 0 ns | 0; 21.78 ns (slow); 0.255 ns (fast) | routed, I | met |
+| ramp_error | worst \|code - ideal\| once tracked, 0.3 to 0.9 V over 128 us (five pieces) | <= 1 LSB | tt: 1 (138 judged conversions) | extracted, M | met |
+| ramp_missing | codes never seen on the ramp's conversions | 0 | tt: 0 | extracted, M | met |
+| step_up | clocks to settle within 1 LSB, 0.4 to 0.8 V | <= 8 | tt 6, ss 6, ff 6 | extracted, M | met |
+| step_down | the same, 0.8 to 0.4 V | <= 8 | tt 6, ss 6, ff 6 | extracted, M | met |
+| step_idle | strobes while the input is within 1 LSB of the code | 0 | tt 0, ss 0, ff 0 | extracted, M | met |
+| ripple | worst \|code - ideal\|, mid-scale reached by tracking, 30 mVpp at 100 kHz on VDD | <= 1 LSB | tt 1, ss 1, ff 1 | extracted, M | met |
+| ripple_strobes (own) | strobes over the same two ripple periods | 0 | tt 0, ss 0, ff 0 | extracted, M | met |
+| ripple_ff_cold (own) | the ripple row at ff, 1.89 V, 0 C | <= 1 LSB | 1 | extracted, M | met |
+| step_up_ff_cold, step_down_ff_cold, step_idle_ff_cold (own) | the step rows at ff, 1.89 V, 0 C | <= 8, <= 8, 0 | 6, 6, 0 | extracted, M | met |
+| offset | VTC against DTC at mid-scale, 30 mismatch samples, untrimmed | mean +- 3 sigma within +-2 LSB | tt: -1.54 / +1.41 (sigma 0.49) | extracted, M | met, within this project's +-1.6 |
+| dnl | worst \|DNL\| of the 64 DTC start levels (from the bit weights), 20 samples a corner | <= 0.5 LSB | ss 0.084 to 0.104, ff 0.107 to 0.128 | extracted, M | met |
+| dnl_nominal (own) | the same from the bit weights, no mismatch; the bank fault's target | <= 0.5 LSB | tt 0.099 | extracted, M | met |
+| dnl_superposition (own) | DNL from the bit weights against the DNL measured, no mismatch | <= 0.05 LSB | tt 0.018 | extracted, M | met |
+| power | VDD + VREF + IS power, 20 kHz sine at -1 dBFS, with the logic | <= 50 uW | tt: 43.4 uW without the logic (39.3 in run I) | extracted, M | pending: the logic's share is not measured |
+| power_dc (stretch) | DC-input power over the sine's | <= 0.5 | tt: 0.93 without the logic | extracted, M | printed only; not measured with the logic |
+| startup_clocks (own) | clocks from EN (bias off before) until within 1 LSB, input 0.4 V, in the step bench's run | <= 18 | tt 10, ss 10, ff 10 | extracted, M | met |
+| startup_wrong_moves (own) | conversions moving away from the input from EN to the step | 0 | tt 0, ss 0, ff 0 | extracted, M | met |
+| late_decision (own) | the Vernier's last decision after CLK rise, VIN 0.3 V, the code coming down from reset | <= 470 ns | ss 464.0 (judged at ss only) | extracted, M | met |
+| gate_window_lo (own) | lowest input offset from V(code) where GATE opens | >= 1.0 LSB | tt 1.25, ss 1.15, ff 1.15 | extracted, M (one code a piece, at reltol = 1e-4) | met |
+| gate_window_hi (own) | highest such offset | <= 1.5 LSB | tt 1.35, ss 1.35, ff 1.25 | extracted, M | met |
+| gate_window_monotonic (own) | sweeps where GATE closes again | 0 | tt 0, ss 0, ff 0 | extracted, M | met |
+| gate_g_lo, gate_g_hi (own) | the time subtractor's gate g, both signs, in the extracted core's LSB_t | 1.05 to 1.45 LSB_t | tt 1.236 / 1.237, ss 1.251 / 1.251, ff 1.215 / 1.217 | schematic (time blocks; LSB_t extracted), M | met |
+| vernier_threshold_error (own) | worst \|threshold k - k\| of the Vernier, in the extracted core's LSB_t | <= 0.5 LSB_t | tt 0.202, ss 0.008, ff 0.248 | schematic (LSB_t extracted), M | met |
+| bias_compliance, bias_source_current, bias_np_ratio, bias_settle (own) | the bias lines (NBC and NG counted in bias_settle), loaded with every unit they drive | >= 1.12 V; 2.85 to 3.6 uA; 0.97 to 1.03; <= 7 us | tt 1.445 V, 3.038 uA, 1.0020, 5.52 us; ss 1.375, 3.012, 1.0020, 5.56; ff 1.511, 3.058, 1.0017, 5.55 | schematic, M | met |
+| phase_t_no_rise, phase_t_no_fall, phase_chg_hold, phase_ens_low (own) | the phases' non-overlap, CHG after CLK, ENS low | 2 to 5 ns; 2 to 5 ns; >= 5 ns; held | tt 3.22, 3.08, 11.0 ns; ss 4.30, 4.11, 14.2; ff 2.78, 2.63, 9.6; held at each | schematic, M | met |
+| logic_reset | logic outputs unknown after reset (Icarus) | 0 | 0 | RTL, M | met |
+| levels_c0, levels_c32, levels_c63 (drawn core, own) | balance levels against their bin centres | within +-0.15 LSB | tt -0.02 / +0.02 / -0.02, ss -0.01 / +0.02 / +0.02, ff +0.00 / +0.04 / -0.01 | extracted, M | met |
+| comp_skew (drawn core, own) | worst difference of the two comparators' delays from their ramp's VREF crossing, input 1 LSB above and below the levels of codes 1, 32, 62 | <= 0.1 LSB_t | tt 0.035, ss 0.053, ff 0.041 | extracted, M | met |
+| drc, lvs, pex (drawn core) | both decks, netgen, Magic "c" | clean, match | clean, matched | extracted, M | met |
+| sndr | model SNDR, 20 kHz at -1 dBFS, the corner's block parameters (one mismatch sample of the core) | >= 32 dB | tt 33.77, ss **30.65**, ff 34.22 | model, M | pending: misses at ss (doc/notes/model-sndr-mismatch-supply.md) |
+| sndr_stretch (stretch) | the same | >= 34 dB | tt 33.77, ss 30.65 | model, M | printed only; misses at tt and ss |
+| sndr split (printed) | quantisation alone / mismatch alone / noise alone / ripple alone | - | 34.34 at every corner / tt 34.06, ss 33.61, ff 34.71 / 34.34 / tt 34.34, ss 33.75, ff 34.34 | model, M | printed |
+| agreement | mean \|model code - transistor code\| over the ramp's judged conversions, typical parameters | <= 0.5 LSB | tt 0.000 (138 conversions; the review finds this row blind to a 0.5 LSB shift, DR-23) | model and extracted, M | met |
+| logic_bench | failures of the self-checking bench around the model (Icarus, seeded) | 0 | 0 (2197 conversions, 976 strobes, 1036 idle checks, 17 resets, 8 enable waits) | RTL and model, M | met |
+| flow_route, flow_setup, flow_hold | the logic through the stock OpenROAD flow, slow and fast with a 5% derate | 0, >= 0 ns, >= 0 ns | 0; 21.78 ns (slow); 0.255 ns (fast) | routed, M | met |
 
-Planted faults, all caught in run I: the bank bits 4 and 3 swapped (schematic and layout script;
-dnl_nominal), the logic's reset forgetting sign (logic_reset), one bank unit's bottom plate
-strapped to the neighbouring bit in the layout script (LVS), and the time subtractor's gate stage
-given the matched-delay stages' load (g ~2.3 LSB_t at tt; sndr).
+Planted faults, caught in run M: the bank bits 4 and 3 swapped (schematic and layout script;
+dnl_nominal), the logic's reset forgetting sign (logic_reset), and one bank unit's bottom plate
+strapped to the neighbouring bit in the layout script (LVS). The time subtractor's gate plate
+given the stage's whole MIM count (g ~2.5 LSB_t; sndr) was not judged in run M: its target row
+fails at ss without it (signoff/pending).
 
 At the crossings outside CI (doc/crossings.rst: every crossing of tt, ss and ff with 1.71 and
 1.89 V and 0 and 100 C, and the passives against the transistors) the bias, phases, gate and
@@ -200,7 +215,7 @@ LSB_t), and the drawn core's levels meet +-0.15 LSB at ten of the 14; the two th
 passives against the transistors miss (ss with MIM low +0.31, ff with MIM high -0.16), and ff at
 1.71 V, 0 C (+0.160) and ss at 1.89 V, 100 C (-0.153). What is not met or not
 built is listed in `signoff/pending`, and CI prints it. The ramp's judged codes against their
-inputs are doc/ramp_codes.png (run I's codes, drawn by `tools/plot_ramp.py`).
+inputs are doc/ramp_codes.png (run M's codes, drawn by `tools/plot_ramp.py`).
 
 ## Layout of the repository
 
