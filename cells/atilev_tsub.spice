@@ -33,7 +33,8 @@ CWGB gb VSS 0.5f $ * WIRE: stage to arbiter, drawn alike
 XGT VDD VSS ga gb GATE atilev_tcomp
 CWG GATE VSS 2f $ * WIRE: to both pass gates and the block edge, ~20 um
 * ---- MATCHED DELAY ----
-* two stages of ~2.5 LSB_t each: GATE settles before either edge is passed
+* two stages of ~2.9 LSB_t each (5 Cu over 6 units against the Vernier stage's 2 Cu over
+* 6 of W 1.14): GATE settles before either edge is passed
 XP1 VDD VSS tp p1 NB VSS atilev_dcell mb=3 mk=2 mu=6
 XP2 VDD VSS p1 p2 NB VSS atilev_dcell mb=3 mk=2 mu=6
 XN1 VDD VSS tn n1 NB VSS atilev_dcell mb=3 mk=2 mu=6
