@@ -1,7 +1,8 @@
 * model_noise: a ramp comparator's input-referred noise at its crossing, for the model's jitter
 * An ESTIMATE: ngspice has no periodic noise analysis. This is the small-signal noise of the
-* comparator biased with both inputs at VREF, the point where the ramp crosses; the time jitter
-* is this noise over the ramp's slope, which the model takes as one draw a conversion.
+* comparator biased at its trip, INN at VREF and INP where OUT turns (a DC sweep finds it), the
+* point where the ramp crosses; the time jitter is this noise over the ramp's slope, which the model
+* takes as one draw a conversion.
 * Output noise at o1, the first stage's output where the decision forms, integrated from 1 kHz
 * (about one over the model's record) to 10 GHz, i.e. over o1's own noise bandwidth, and referred
 * to the input through the gain at 1 kHz.
@@ -15,7 +16,7 @@ XB vdd 0 is en nb nbc nc pb pc ng atilev_bias
 VREF vrefs 0 {1.1 + 0}
 RREF vrefs vref 100
 * ---- COMPARATOR ----
-* INP at VREF through the noise input; INN on VREF, as in the core
+* INP at VREF plus the trip's offset through the noise input; INN on VREF, as in the core
 VINP inp vref DC 0 AC 1
 XCMP vdd 0 inp vref en 0 nbc nc cv atilev_comp
 * ---- LOADS ----
@@ -27,6 +28,14 @@ CL l 0 10f
 .option sparse
 .control
 set num_threads=1
+* the trip: OUT's rise through VDD/2 as INP rises
+dc VINP -0.1 0.05 0.0001
+let vh = 0.5*v(vdd)[0]
+meas dc vtrip WHEN v(cv)=vh RISE=1
+let vt = vtrip
+let vtm = vtrip*1e3
+echo "trip_offset_mv = $&vtm"
+alter VINP dc = $&vt
 op
 let vo1 = v(xcmp.o1)
 let vd1 = v(xcmp.d1)
@@ -36,6 +45,9 @@ echo "d1_v = $&vd1"
 echo "tail_v = $&vtl"
 noise v(xcmp.o1) VINP dec 20 1k 10g
 setplot noise1
+* the first stage's gain at the trip, at 1 kHz
+let g0 = onoise_spectrum[0]/inoise_spectrum[0]
+echo "trip_gain = $&g0"
 set wr_singlescale
 set wr_vecnames
 wrdata noise.txt onoise_spectrum inoise_spectrum

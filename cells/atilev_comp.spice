@@ -21,13 +21,14 @@ XM2B VDD INN tail VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps
 * ---- MIRROR LOAD ----
 * lvt, 9.6 um^2: the largest share of the offset at 0.6/4
 XM3 d1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=8 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XM4 o1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=8 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* 2x the diode: both comparators trip ~30 mV early, which pays for stage 2's higher trip
+XM4 o1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=8 ad=0.696 as=0.696 pd=5.38 ps=5.38
 CWD1 d1 VSS 16f $ * WIRE: pair drains to mirror and enable, as extracted
 CWO1 o1 VSS 9f $ * WIRE: pair drains to load and stage 2, as extracted
 
 * ---- STAGE 2 ----
-* weak PMOS: trips close to o1's rest, so o1 swings little; 0.84 wide against its spread
-XM5 o2 o1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* lvt like the load: trips just under o1's rest, so the pair stays saturated at 1.71 V 0 C
+XM5 o2 o1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * two sink units (2 uA): o2 slews past the inverter's spread in a few ns
 XS1 s1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
 XS2 s2 EN s1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -9,9 +9,9 @@ XCAP top_v top_d bp_v bp_o bp_r bp5 bp4 bp3 bp2 bp1 bp0 VSS atilev_capbank
 XSVN VIN PH_S top_v VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSVP VIN PH_SB top_v VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 CWV top_v VSS 115f $ * WIRE: strips, joiner and bus, as extracted
-* connect switch: PMOS side conducts near VREF
+* connect switch: lvt PMOS, its body at VDD, still well on at VREF at 1.71 V 0 C
 XKVN top_v CHG ramp_v VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XKVP top_v CHGB ramp_v VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKVP top_v CHGB ramp_v VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 CWRV ramp_v VSS 108f $ * WIRE: ramp node with its balance plate, as extracted
 * ramp-node reset
 XRV ramp_v PH_R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -27,7 +27,8 @@ XCV2 ramp_v pcg_v sv VDD sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.5 ad=1.508 as=1.5
 XCV3 ramp_v pcg_v sv VDD sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.5 ad=1.508 as=1.508 pd=10.98 ps=10.98
 * cascode gate: PC while CHG, else VDD
 XGVN PC CHG pcg_v VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XGVP PC CHGB pcg_v VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* lvt: on with PC near 0.85 V at 1.71 V 0 C, where the NMOS beside it is not
+XGVP PC CHGB pcg_v VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XGVU pcg_v CHG VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * dump cascode: units stay saturated while CHG is low, so PB is not kicked
 XXV sv pcgx_v VSS VDD sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.5 ad=1.508 as=1.508 pd=10.98 ps=10.98 m=3
@@ -63,7 +64,7 @@ XSDN VSS PH_S top_d VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XSDP VSS PH_SB top_d VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 CWD top_d VSS 150f $ * WIRE: strips, shielded joiner and bus, as extracted
 XKDN top_d CHG ramp_d VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XKDP top_d CHGB ramp_d VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKDP top_d CHGB ramp_d VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 CWRD ramp_d VSS 66f $ * WIRE: ramp node, as extracted
 XRD ramp_d PH_R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -75,7 +76,8 @@ XCD1 ramp_d pcg_d sd VDD sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.5 ad=1.508 as=1.5
 XCD2 ramp_d pcg_d sd VDD sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.5 ad=1.508 as=1.508 pd=10.98 ps=10.98
 XCD3 ramp_d pcg_d sd VDD sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.5 ad=1.508 as=1.508 pd=10.98 ps=10.98
 XGDN PC CHG pcg_d VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XGDP PC CHGB pcg_d VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* lvt: on with PC near 0.85 V at 1.71 V 0 C, where the NMOS beside it is not
+XGDP PC CHGB pcg_d VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XGDU pcg_d CHG VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XXD sd pcgx_d VSS VDD sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.5 ad=1.508 as=1.508 pd=10.98 ps=10.98 m=3
 XHDN PC CHGB pcgx_d VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

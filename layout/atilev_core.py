@@ -325,12 +325,12 @@ def comp(p, inp, out):
         ("M2B", N, ("VDD", "VREF", t("tail"), "VSS"), 1, 2, 1),
         ("EN2", P, (t("d1"), "CHG", "VDD", "VDD"), 0.42, 0.15, 1),
         ("M3", PL, (t("d1"), t("d1"), "VDD", "VDD"), 1.2, 8, 1),
-        ("M4", PL, ("VDD", t("d1"), t("o1"), "VDD"), 1.2, 8, 1),
+        ("M4", PL, ("VDD", t("d1"), t("o1"), "VDD"), 2.4, 8, 1),
         ("M1a", N, (t("d1"), inp, t("tail"), "VSS"), 4, 2.5, 1),
         ("M2a", N, (t("o1"), "VREF", t("tail"), "VSS"), 4, 2.5, 1),
         ("M2b", N, (t("o1"), "VREF", t("tail"), "VSS"), 4, 2.5, 1),
         ("M1b", N, (t("d1"), inp, t("tail"), "VSS"), 4, 2.5, 1),
-        ("M5", P, (t("o2"), t("o1"), "VDD", "VDD"), 0.84, 1, 1),
+        ("M5", PL, (t("o2"), t("o1"), "VDD", "VDD"), 0.42, 1.75, 1),
         ("EN4", N, (t("o1"), "NBC", t("r1"), "VSS"), 0.42, 8, 1),
         ("EN3", N, (t("r1"), "CHGB", "VSS", "VSS"), 0.42, 0.15, 1),
         ("EN1", P, (t("o2"), "CHG", "VDD", "VDD"), 0.42, 0.15, 1),
@@ -381,7 +381,7 @@ row0_d = [
     ("SDN", N, ("VSS", "PH_S", "top_d", "VSS"), 0.42, 0.15, 1),
     ("SDP", PL, ("VSS", "PH_SB", "top_d", "VDD"), 0.84, 0.35, 1),
     ("KDN", N, ("top_d", "CHG", "ramp_d", "VSS"), 1, 0.15, 1),
-    ("KDP", P, ("top_d", "CHGB", "ramp_d", "VDD"), 2, 0.15, 1),
+    ("KDP", PL, ("top_d", "CHGB", "ramp_d", "VDD"), 2, 0.35, 1),
     ("RD", N, ("ramp_d", "PH_R", "VSS", "VSS"), 0.42, 0.15, 1),
 ]
 TWINS = (("xcmd_", "xcmv_"), ("xad_", "xav_"), ("ramp_d", "ramp_v"), ("top_d", "top_v"),
@@ -428,7 +428,7 @@ for ch in ABBA:
     row2.append(("X", PL, ("s" + s, "pcgx_" + s, "VSS", "VDD"), 2.6, 0.5, 1))
 for s in "vd":
     row2 += [
-        ("GP", P, ("PC", "CHGB", "pcg_" + s, "VDD"), 0.84, 0.15, 1),
+        ("GP", PL, ("PC", "CHGB", "pcg_" + s, "VDD"), 0.84, 0.35, 1),
         ("GU", P, ("pcg_" + s, "CHG", "VDD", "VDD"), 0.84, 0.15, 1),
         ("HP", P, ("PC", "CHG", "pcgx_" + s, "VDD"), 0.84, 0.15, 1),
         ("HU", P, ("pcgx_" + s, "CHGB", "VDD", "VDD"), 0.84, 0.15, 1),

@@ -240,6 +240,43 @@ def test_check_draws():
         mp.check_draws(nom, off, "t")
 
 
+
+def test_sample_draws():
+    def pair(a, b):
+        f = {"draw_a_mv": a, "draw_b_mv": b}
+        return (f, dict(f))
+    nominal = {"draw_a_mv": 1.0, "draw_b_mv": 2.0}
+    good = {1: pair(3.5, 0.5), 2: pair(-4.0, 2.5)}
+    mp.sample_draws(good, nominal, "t")
+    # two seeds with one sample, a seed on the nominal, hi and lo apart: each fails
+    for bad in ({1: pair(3.5, 0.5), 2: pair(3.5, 0.5)},
+                {1: pair(3.5, 0.5), 2: pair(1.0, 2.0)},
+                {1: (pair(3.5, 0.5)[0], {"draw_a_mv": 3.5, "draw_b_mv": 0.6})}):
+        with pytest.raises(mp.Fail):
+            mp.sample_draws(bad, nominal, "t")
+
+
+def test_sensitivity_span_both_orders():
+    a = {1: -82.0, 2: 48.0, 3: 1.7}
+    b = {3: 1.7, 2: 48.0, 1: -82.0}
+    assert mp.sensitivity_span(a) == (-82.0, 48.0, -82.0)
+    assert mp.sensitivity_span(b) == (-82.0, 48.0, -82.0)
+    # the largest in magnitude is the positive one here, in both orders
+    assert mp.sensitivity_span({1: -5.0, 2: 9.0})[2] == 9.0
+    assert mp.sensitivity_span({2: 9.0, 1: -5.0})[2] == 9.0
+    with pytest.raises(mp.Fail):
+        mp.sensitivity_span({1: 3.0})
+
+
+def test_samples_file_round_trip_and_garbled():
+    sens = {20261: -1.25, 20262: 3.5}
+    assert mp.read_samples(mp.format_samples(sens)) == sens
+    for bad in ("20261 -1.25\n20261 2\n", "20261\n", "20261 x\n", "seed -1\n",
+                "# only a comment\n", ""):
+        with pytest.raises(mp.Fail):
+            mp.read_samples(bad)
+
+
 # ---- noise ----
 
 def test_power_law_integral_exact():
@@ -341,3 +378,7 @@ def test_deck_text_mismatch_lines(tmp_path, monkeypatch):
     assert mp.SEED_LINE not in nominal and mp.SWITCH_LINE not in nominal
     with pytest.raises(mp.Fail):
         mp.deck_text("model_vdd", "t", params={"dv": "0.03"})
+    # another seed: its own seed line, still before the header
+    other = mp.deck_text("model_vdd", "t", True, {"dvdd": "0.03"}, 20264).split("\n")
+    assert ".option seed=20264" in other and mp.SEED_LINE not in other
+    assert other.index(".option seed=20264") < other.index(f".include {header}")

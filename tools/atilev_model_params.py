@@ -8,12 +8,14 @@ most N ngspice (one thread each) at once:
   core_nom, core_mm   benches/model_core.sp: balance levels at codes 0, 32, 63, slopes, comparator
                       delays
   vdd_{nom,mm}_{hi,lo}  benches/model_vdd.sp: T_D - T_V at VDD +- DVDD, for the supply sensitivity
+  vdd_sSEED_{hi,lo}   the same for each further seed of SUPPLY_SEEDS: the sensitivity of ten samples
   bits_nom, bits_mm   benches/model_bits.sp: the DTC's top-plate levels from the bit weights
   gate, vernier       benches/gate.sp, benches/vernier.sp as they stand: the time blocks
-  noise               benches/model_noise.sp: the comparator's .noise estimate
+  noise               benches/model_noise.sp: the comparator's .noise estimate at its trip
 The _mm decks draw one mismatch sample of the kit's models with the seed MISMATCH_SEED; the same
 seed draws the same sample in each, as they hold the same instances in the same order.
-Writes params_nominal.txt and params_mismatch.txt in that folder (every name of PARAMS) and prints
+Writes params_nominal.txt and params_mismatch.txt in that folder (every name of PARAMS) and
+supply_samples.txt (each seed of SUPPLY_SEEDS with its sample's supply sensitivity), and prints
 the block figures as `name = number`. A deck that fails, a figure that is missing or garbled, a
 draw that did not happen: the bench fails (exit 1).
 """
@@ -39,6 +41,8 @@ BIT_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
 BALANCE_CODES = (0, 32, 63)
 JOBS = 3
 MISMATCH_SEED = 20261
+# the samples whose supply sensitivity the bench prints: the parameter file's, and nine more
+SUPPLY_SEEDS = tuple(MISMATCH_SEED + k for k in range(10))
 # ngspice takes the first `.option seed` of a deck (and warns of the header's), and the last
 # MC_MM_SWITCH: the seed goes before the header, the switch after it
 SEED_LINE = f".option seed={MISMATCH_SEED}"
@@ -61,7 +65,7 @@ VDD_FIGS = ["vdd_v", "dt_c32_ns", "draw_a_mv", "draw_b_mv"]
 BITS_FIGS = [f"top_c{c}_v" for c in BIT_CODES] + ["draw_a_mv", "draw_b_mv"]
 GATE_FIGS = ["lsb_t_ns", "gate_pos_lsb", "gate_neg_lsb", "tsub_residue_err_lsb"]
 VERNIER_FIGS = ["lsb_t_ns"] + [f"therm{k}_lsb" for k in range(1, 8)]
-NOISE_FIGS = ["o1_v", "d1_v", "tail_v", "onoise_total_v"]
+NOISE_FIGS = ["trip_offset_mv", "o1_v", "d1_v", "tail_v", "onoise_total_v"]
 
 # ngspice's words for a run whose numbers are worthless
 BAD_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:|failed!|timestep too small|aborted|"
@@ -73,7 +77,8 @@ DRAW_MIN_MV = 1e-3
 DRAW_SAME_MV = 1e-6
 # ngspice's total output noise against this file's integral of its spectrum
 NOISE_AGREE = 0.05
-NOISE_MIN_GAIN = 10.0
+# the deck finds the trip by a sweep; below unity gain o1 does not amplify there
+NOISE_MIN_GAIN = 1.0
 
 
 class Fail(am.MeasureError):
@@ -167,6 +172,59 @@ def vdd_sensitivity(hi, lo):
     return (hi["dt_c32_ns"] - lo["dt_c32_ns"]) / dv
 
 
+def sample_draws(samples, nominal, where):
+    """Each seed's two supply decks drew one sample, not the nominal and not another seed's:
+    samples maps a seed to its (hi, lo) figures, nominal is a nominal deck's figures."""
+    seen = {}
+    for seed, (hi, lo) in samples.items():
+        for key in ("draw_a_mv", "draw_b_mv"):
+            if abs(hi[key] - lo[key]) > DRAW_SAME_MV:
+                raise Fail(f"{where}: seed {seed}'s two supply decks drew different samples ({key})")
+            if abs(hi[key] - nominal[key]) < DRAW_MIN_MV:
+                raise Fail(f"{where}: seed {seed}'s {key} equals the nominal: mismatch is off")
+        draw = (hi["draw_a_mv"], hi["draw_b_mv"])
+        for other, d in seen.items():
+            if max(abs(a - b) for a, b in zip(draw, d)) < DRAW_MIN_MV:
+                raise Fail(f"{where}: seeds {other} and {seed} drew the same sample")
+        seen[seed] = draw
+
+
+def sensitivity_span(sens):
+    """(least, greatest, largest in magnitude) of the samples' sensitivities {seed: ns/V}."""
+    if len(sens) < 2:
+        raise Fail(f"{len(sens)} supply samples, at least 2 expected")
+    vals = list(sens.values())
+    return min(vals), max(vals), max(vals, key=abs)
+
+
+def format_samples(sens):
+    """supply_samples.txt: a comment, then `seed sensitivity` a line."""
+    out = ["# seed  d(T_D - T_V)/dVDD at V(32), code 32, ns/V (model_vdd.sp, VDD +- "
+           f"{DVDD * 1e3:.0f} mV)"]
+    out += [f"{seed} {v:.6g}" for seed, v in sens.items()]
+    return "\n".join(out) + "\n"
+
+
+def read_samples(text):
+    """{seed: sensitivity} from supply_samples.txt; anything else than two numbers a line fails."""
+    got = {}
+    for n, line in enumerate(text.split("\n"), start=1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        words = line.split()
+        if len(words) != 2 or not re.fullmatch(r"\d+", words[0]) \
+                or not re.fullmatch(NUMBER, words[1]):
+            raise Fail(f"line {n}: not `seed sensitivity`: {line[:60]}")
+        seed = int(words[0])
+        if seed in got:
+            raise Fail(f"line {n}: seed {seed} twice")
+        got[seed] = float(words[1])
+    if not got:
+        raise Fail("no supply samples")
+    return got
+
+
 # ---- time blocks ----
 
 def gate_span(g_pos, g_neg):
@@ -209,7 +267,7 @@ def noise_figures(f, onoise, inoise, onoise_total):
     g0 = gain[0]
     if g0 < NOISE_MIN_GAIN:
         raise Fail(f"gain {g0:.3g} to o1 at {f[0]:.3g} Hz: "
-                   "the comparator is not held at its crossing")
+                   "the comparator does not amplify at its trip")
     var_out = power_law_integral(f, onoise ** 2)
     if abs(math.sqrt(var_out) / onoise_total - 1) > NOISE_AGREE:
         raise Fail(f"output noise {math.sqrt(var_out):.4g} V from the spectrum, "
@@ -316,9 +374,9 @@ def env(name):
     return v
 
 
-def deck_text(bench, title, mismatch=False, params=None):
-    """benches/BENCH.sp after the header (and the mismatch lines) and the netlist, includes inlined,
-    its first .param line set to params."""
+def deck_text(bench, title, mismatch=False, params=None, seed=MISMATCH_SEED):
+    """benches/BENCH.sp after the header (and the mismatch lines, with seed) and the netlist,
+    includes inlined, its first .param line set to params."""
     path = os.path.join(ROOT, "benches", bench + ".sp")
     with open(path) as f:
         lines = f.read().splitlines()
@@ -344,7 +402,8 @@ def deck_text(bench, title, mismatch=False, params=None):
         raise Fail(f"{path}: no .param line for {sorted(todo)}")
     text = "\n".join(body)
     netlist = env("SIGNOFF_NETLIST")
-    out = [f"* {title}"] + [SEED_LINE] * mismatch + [f".include {env('SIGNOFF_HEADER')}"]
+    seed_line = SEED_LINE.replace(str(MISMATCH_SEED), str(seed))
+    out = [f"* {title}"] + [seed_line] * mismatch + [f".include {env('SIGNOFF_HEADER')}"]
     out += [SWITCH_LINE] * mismatch + [f".include {netlist}", ap.kit_cells(text, netlist), text]
     return "\n".join(out) + "\n"
 
@@ -362,6 +421,10 @@ def decks(corner):
         (f"vdd_{k}_{side}", deck_text("model_vdd", f"model_vdd at {corner}, {k}, "
                                       f"{dv * 1e3:+.0f} mV", k == "mm", {"dvdd": f"{dv:g}"}))
         for k in ("nom", "mm") for side, dv in (("hi", DVDD), ("lo", -DVDD))
+    ] + [
+        (f"vdd_s{seed}_{side}", deck_text("model_vdd", f"model_vdd at {corner}, seed {seed}, "
+                                          f"{dv * 1e3:+.0f} mV", True, {"dvdd": f"{dv:g}"}, seed))
+        for seed in SUPPLY_SEEDS[1:] for side, dv in (("hi", DVDD), ("lo", -DVDD))
     ] + [("noise", deck_text("model_noise", f"model_noise at {corner}"))]
 
 
@@ -421,6 +484,15 @@ def compute(base, jobs):
            for k in ("nom", "mm") for side in ("hi", "lo")}
     check_draws(*({"core": core[k], "bits": bits[k], "vdd_hi": vdd[f"{k}_hi"],
                    "vdd_lo": vdd[f"{k}_lo"]} for k in ("nom", "mm")), base)
+    samples = {MISMATCH_SEED: (vdd["mm_hi"], vdd["mm_lo"])}
+    for seed in SUPPLY_SEEDS[1:]:
+        samples[seed] = tuple(deck_figures(logs[f"vdd_s{seed}_{side}"], VDD_FIGS,
+                                           f"vdd_s{seed}_{side}") for side in ("hi", "lo"))
+    sample_draws(samples, vdd["nom_hi"], base)
+    supply = {seed: vdd_sensitivity(hi, lo) for seed, (hi, lo) in samples.items()}
+    s_lo, s_hi, s_worst = sensitivity_span(supply)
+    with open(os.path.join(base, "supply_samples.txt"), "w") as f:
+        f.write(format_samples(supply))
     gate = deck_figures(logs["gate"], GATE_FIGS, "gate")
     vern = deck_figures(logs["vernier"], VERNIER_FIGS, "vernier")
     solver_check(logs["noise"], "noise")
@@ -501,6 +573,8 @@ def compute(base, jobs):
         "vernier_worst_err_lsbt": vernier_worst(thr),
         "vernier_offset_lsbt": gate["tsub_residue_err_lsb"],
         "time_lsbt_ratio": gate["lsb_t_ns"] / n["lsb_t_ns"],
+        "comp_trip_offset_mv": nfig["trip_offset_mv"],
+        "comp_trip_gain": noise["gain"],
         "comp_noise_uv": noise["sigma_v"] * 1e6,
         "comp_noise_bw_mhz": noise["bw_hz"] / 1e6,
         "comp_noise_sigma_ns": sigma_ns,
@@ -515,6 +589,10 @@ def compute(base, jobs):
         "mm_level_fit_c32_lsb": checks["mm"]["level_fit_c32_lsb"],
         "mm_levels_dnl_max_lsb": checks["mm"]["levels_dnl_max_lsb"],
         "mm_vdd_sens_ns_per_v": params["mm"]["vdd_sens_ns_per_v"],
+        "supply_samples": len(supply),
+        "supply_sens_least_ns_per_v": s_lo,
+        "supply_sens_greatest_ns_per_v": s_hi,
+        "supply_sens_worst_ns_per_v": s_worst,
         "mm_draw_a_mv": m["draw_a_mv"] - n["draw_a_mv"],
     }
     return figs
