@@ -10,7 +10,7 @@ bench or run that covers it in this project now, or "not covered yet" with the r
 The review of the first cut (whole ADC at three corners, schematic) added DR-11 to DR-15; each
 was worked through the landed circuit and its run costs before the fix. The review of the drawn
 core (on CI's extracted netlist, with short runs on copies) added DR-16 to DR-25; DR-21 to DR-24
-belong to later work and stand open below. DR-26 came from a run at a crossing.
+belong to later work and stand open below. DR-26 came from a run at a crossing, DR-27 from the model's mismatch sample at ss.
 
 Views: "schematic" is the hand-written transistor netlist with estimated wire loads; "extracted"
 is the drawn core's netlist with its capacitances, simulated with the rest as schematic.
@@ -262,3 +262,9 @@ is the drawn core's netlist with its capacitances, simulated with the rest as sc
      - spec row missed
      - Gate on line NG with a VREF plate step; Vernier units track VDD.
      - rows ripple_ff_cold, step_*_ff_cold
+   * - DR-27
+     - At ss, 1.71 V, 0 C under mismatch, T_D - T_V followed VDD: stage 2 and two switches
+       barely conducted.
+     - spec row missed
+     - lvt stage 2, cascode-gate and connect switches.
+     - rows sndr, sndr_supply_samples, comp_trip_gain

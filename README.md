@@ -8,7 +8,9 @@ and, only when the two are more than a code apart, a 3-bit Vernier converter mea
 difference and the logic moves the code toward the input, at most 7 a clock. While the input stays
 within one LSB of its code the Vernier converter stays off, so time-to-digital energy is spent
 only when the input moves; both converters share their slope, comparator delay and supply, so
-supply ripple from switching logic nearby cancels between them.
+supply ripple from switching logic nearby cancels between them while their comparators and
+switches match: over the model bench's ten mismatch samples of the extracted core, T_D - T_V at
+mid-scale moves with VDD by at most 2.1 ns/V at ss (about 0.016 LSB_t for 30 mVpp).
 
 Atilev has no feedback amplifier and no self-biased block: its bias is a cascode mirror of the
 reference current IS, enabled from the EN pin. After EN rises the logic waits five clocks beyond
@@ -97,13 +99,18 @@ resolves ~0.2 ns (doc/notes/core-comp-matched-pair.md). So:
   two warm-up conversions at the code's level, then 10 offsets above it and 10 below.
 - late (late_decision): the whole ADC at ss with VIN at 0.3 V and the code coming down from
   reset, five conversions; the Vernier's last time comparator must decide by 470 ns after CLK rise.
-- model (sndr, sndr_stretch): `model/run_model.sh` simulates the blocks at the corner
+- model (sndr, sndr_stretch, sndr_supply_samples): `model/run_model.sh` simulates the blocks at the corner
   (`tools/atilev_model_params.py`: the core's slopes, comparator delays, balance levels at codes
   0, 32 and 63, bit weights and supply sensitivity, nominal and one mismatch sample drawn with the
   bench's own seed; the gate and Vernier decks; the comparator's .noise estimate), writes the
   model's parameter files, then runs the model (model/atilev_model.sv around rtl/atilev_logic.sv,
   Icarus) on 20,050 conversions of the 20 kHz sine and fits the sine at its known frequency:
-  sndr_db with every term on, and quantisation, mismatch, noise and ripple each alone.
+  sndr_db with every term on, and quantisation, mismatch, noise and ripple each alone. The
+  supply decks also run at nine more seeds: the ten samples' sensitivity is printed
+  (supply_sens_least, supply_sens_greatest) and the model reruns on the first sample with each
+  of them (`tools/atilev_supply_sndr.py`: sndr_supply_samples, the worst).
+- comp (comp_trip_gain): `benches/model_noise.sp` alone, the comparator with its bias held at its
+  trip (INN at VREF, INP where OUT turns, found by a DC sweep): the first stage's gain there.
 - agreement: the ramp bench runs the same block simulations at tt (nominal) beside its pieces and
   the model on each piece's input (`tools/atilev_model_ramp.py`, model/ramp_tb.sv), and prints
   ramp.model_mad_lsb over the judged conversions.

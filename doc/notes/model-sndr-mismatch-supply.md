@@ -56,10 +56,21 @@ All at ss, 1.71 V, 0 C.
    from -41.3 to +21.1, sndr_db 34.029.
 
 ## Fix
-The three attempts' changes, and the connect switches' PMOS lvt 1/0.35. On the third attempt's
-extraction with those two devices edited: the ten samples' sensitivity -3.5 to +4.4 ns/V (at W 2:
--1.6 to +2.9, but the balance levels at ss moved by -0.11 LSB, from the larger channel's charge;
-at W 1 they stay within 0.03 LSB of the regular switch's).
+The three attempts' changes, and the connect switches' PMOS lvt 2/0.35. On the third attempt's
+extraction with those two devices edited, the ten samples' sensitivity read -1.6 to +2.9 ns/V.
+- W 1 was tried first (on the edited netlist -3.5 to +4.4 ns/V, levels as before), but the
+  redrawn rows moved the levels to +0.150 LSB at ff (drawn core's own run: SIGNOFF FAIL).
+- With W 2 the balance levels at ss sit ~0.1 LSB lower (-0.118 at code 63) than with the regular
+  switch, from its larger channel's charge.
+- The lower drop across the stronger switch lets the ramp node cross VREF ~10 ns later at ss,
+  so late_decision read 471.5 ns. The load's output side went to 2x its diode (2.4/8): both
+  comparators trip ~30 mV early, and late_decision reads 469.0 ns (signoff sim, extracted core).
+- Redrawn at 1.5x: model bench at three corners, sndr_db tt 34.137, ss 34.525, ff 35.263; the
+  ten samples' sensitivity within -1.5 to +2.1 ns/V at each corner, worst SNDR over them ss
+  34.432.
+- A planted regular-Vt stage 2 (0.84/1) is no longer caught by the SNDR rows on this design:
+  with the switches mended, its ten samples read -11.6 to +7.6 ns/V and 33.95 dB at ss. Its
+  mark is the first stage's gain at the trip, 4.87 (noise deck at ss) against ~99 now; the own
+  row comp_trip_gain (at least 30) catches it.
 
 ## Result
-See the datasheet and README for the figures of the run that closed this.
