@@ -12,7 +12,7 @@ converter run and the logic move the code toward the input, at most 7 a clock. W
 stays within one LSB of its code the Vernier converter stays off (no STROBE), so time-to-digital
 energy is spent only when the input moves. Both converters share their slope, comparator delay
 and supply, so supply ripple cancels between them while their comparators and switches match (ten
-mismatch samples at ss: at most 2.1 ns/V of T_D - T_V, model bench). No feedback amplifier and no self-biased block:
+mismatch samples at ss: at most 3.1 ns/V of T_D - T_V, model bench). No feedback amplifier and no self-biased block:
 the bias is a cascode mirror of IS, and the logic waits for it after EN.
 
 Every figure below names its run and its view: *extracted* is the drawn core's netlist with its

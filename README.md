@@ -10,7 +10,7 @@ within one LSB of its code the Vernier converter stays off, so time-to-digital e
 only when the input moves; both converters share their slope, comparator delay and supply, so
 supply ripple from switching logic nearby cancels between them while their comparators and
 switches match: over the model bench's ten mismatch samples of the extracted core, T_D - T_V at
-mid-scale moves with VDD by at most 2.1 ns/V at ss (about 0.016 LSB_t for 30 mVpp).
+mid-scale moves with VDD by at most 3.1 ns/V at ss (about 0.02 LSB_t for 30 mVpp; model bench, extracted core).
 
 Atilev has no feedback amplifier and no self-biased block: its bias is a cascode mirror of the
 reference current IS, enabled from the EN pin. After EN rises the logic waits five clocks beyond
