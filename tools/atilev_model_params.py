@@ -45,7 +45,13 @@ MISMATCH_SEED = 20261
 SUPPLY_SEEDS = tuple(MISMATCH_SEED + k for k in range(10))
 # ngspice takes the first `.option seed` of a deck (and warns of the header's), and the last
 # MC_MM_SWITCH: the seed goes before the header, the switch after it
-SEED_LINE = f".option seed={MISMATCH_SEED}"
+
+
+def seed_line(seed):
+    return f".option seed={seed}"
+
+
+SEED_LINE = seed_line(MISMATCH_SEED)
 SWITCH_LINE = ".param MC_MM_SWITCH=1"
 # the time decks' LSB_t, which they measure on the extracted core's own ramp
 TIME_LSBT = {"lsbt": "3.4n"}
@@ -205,13 +211,18 @@ def format_samples(sens):
     return "\n".join(out) + "\n"
 
 
+def content_lines(text):
+    """(line number, text) of each line that holds more than a `#` comment."""
+    for n, line in enumerate(text.split("\n"), start=1):
+        line = line.split("#", 1)[0].strip()
+        if line:
+            yield n, line
+
+
 def read_samples(text):
     """{seed: sensitivity} from supply_samples.txt; anything else than two numbers a line fails."""
     got = {}
-    for n, line in enumerate(text.split("\n"), start=1):
-        line = line.split("#", 1)[0].strip()
-        if not line:
-            continue
+    for n, line in content_lines(text):
         words = line.split()
         if len(words) != 2 or not re.fullmatch(r"\d+", words[0]) \
                 or not re.fullmatch(NUMBER, words[1]):
@@ -346,10 +357,7 @@ def format_params(params, comments):
 def read_params(text):
     """{name: float or list} from a parameter file; every name of PARAMS, with its count."""
     got = {}
-    for n, line in enumerate(text.split("\n"), start=1):
-        line = line.split("#", 1)[0].strip()
-        if not line:
-            continue
+    for n, line in content_lines(text):
         m = re.fullmatch(r"(\w+)\s*=\s*(.+)", line)
         if not m or m[1] in got:
             raise Fail(f"line {n}: not a new `name = value`: {line[:60]}")
@@ -402,8 +410,7 @@ def deck_text(bench, title, mismatch=False, params=None, seed=MISMATCH_SEED):
         raise Fail(f"{path}: no .param line for {sorted(todo)}")
     text = "\n".join(body)
     netlist = env("SIGNOFF_NETLIST")
-    seed_line = SEED_LINE.replace(str(MISMATCH_SEED), str(seed))
-    out = [f"* {title}"] + [seed_line] * mismatch + [f".include {env('SIGNOFF_HEADER')}"]
+    out = [f"* {title}"] + [seed_line(seed)] * mismatch + [f".include {env('SIGNOFF_HEADER')}"]
     out += [SWITCH_LINE] * mismatch + [f".include {netlist}", ap.kit_cells(text, netlist), text]
     return "\n".join(out) + "\n"
 
