@@ -107,7 +107,7 @@ resolves ~0.2 ns (doc/notes/core-comp-matched-pair.md). So:
   Icarus) on 20,050 conversions of the 20 kHz sine and fits the sine at its known frequency:
   sndr_db with every term on, and quantisation, mismatch, noise and ripple each alone. The
   supply decks also run at nine more seeds: the ten samples' sensitivity is printed
-  (supply_sens_least, supply_sens_greatest) and the model reruns on the first sample with each
+  (supply_sens_least_ns_per_v, supply_sens_greatest_ns_per_v in the bench's log and supply_samples.txt) and the model reruns on the first sample with each
   of them (`tools/atilev_supply_sndr.py`: sndr_supply_samples, the worst).
 - comp (comp_trip_gain): `benches/model_noise.sp` alone, the comparator with its bias held at its
   trip (INN at VREF, INP where OUT turns, found by a DC sweep): the first stage's gain there.
