@@ -38,6 +38,16 @@ How the long benches run
 The last CI run
 ---------------
 
+Run R: the local ``.ci/run`` of commit eda6818 (clean clone, empty HOME, the lock beside it),
+2026-12-23: **5320 s (88.7 minutes)**, user 673.2 minutes, sys 3.4 minutes, over the 45-minute
+goal. A scratch model run at three corners (about 61 minutes of CPU) shared the machine for its
+first ~30 minutes. The drawn core ended SIGNOFF PASS; the whole ADC SIGNOFF FAIL on two goals that
+named figures no row keeps (dropped in 7199b85), with spec and faults open only on rows listed in
+signoff/pending (power; the gate fault tsub_gate_long). Against run M's 308.8 minutes of user CPU
+the change added the model bench's 18 supply decks a corner (~5 s each), a comp bench of seconds,
+a fault that reruns it, and slower comparators and switches to simulate; how much of the growth
+is each was not measured. The per-bench table below is still run M's.
+
 Run M: the local ``.ci/run`` of commit 8ec7863 (clean clone, empty HOME, the lock beside it),
 2026-12-23, on this 8-core machine with nothing else running: **2430 s (40.5 minutes)**; ``time``
 gave real 40m30s, **user 308.8 minutes**, sys 1.2 minutes. The drawn core's configuration ended
